@@ -10,17 +10,22 @@ RANGE   ?= 1
 
 all: rebuild
 
-# generated netlist of the controller; signoff compares the rebuilt copy
+# generated netlists of the controller; signoff compares the rebuilt copies
 rtl: ip/tune_ctrl.spice
 
 # generated netlist of the filter core
 core:
 	$(PYTHON) tools/gen_core.py > ip/gmc_core.spice
-rebuild: build/ip/tune_ctrl.spice
+
+# rebuilt views, and the controller compiled for the whole-IP d_cosim runs
+rebuild: build/ip/tune_ctrl.spice build/tune_ctrl/tune_ctrl.vvp
 
 ip/tune_ctrl.spice build/ip/tune_ctrl.spice: rtl/tune_ctrl.sv tools/synth_tune_ctrl.sh tools/verilog_to_spice.py
 	@mkdir -p $(dir $@)
 	tools/synth_tune_ctrl.sh $@
+
+build/tune_ctrl/tune_ctrl.vvp: ip/tune_ctrl.v ip/tune_ctrl_cosim.sv tools/build_cosim.sh
+	tools/build_cosim.sh $@
 
 # unit tests of the measurement scripts, then every configuration
 test: unit signoff
@@ -32,7 +37,7 @@ signoff: rebuild
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # main job: the whole IP locking at one corner
-lock:
+lock: build/tune_ctrl/tune_ctrl.vvp
 	signoff sim signoff/ifbpf.toml lock --corner $(CORNER) --at range=$(RANGE)
 
 # one block bench outside sign-off: make block DECK=benches/blocks/x.sp CORNER=ss_cold

@@ -4,14 +4,14 @@
 * The tuning loop is left out: itune is forced by the bench through a high
 * output impedance, and the squarer stays on the master as its load.
 .subckt harness vdd vss inp inn outp outn m1p m1n vcm en range iref itune kick mclk rng rngb
-xbias  vdd vss en iref range rng rngb vcm vpre ibc1 ibc2 ibc3 ibc4 iba ibs  bias
+xbias  vdd vss en iref range rng rngb ena vcm vpre ibc1 ibc2 ibc3 ibc4 iba ibs  bias
 xcore  vdd vss vcm inp inn outp outn s2p s2n m1p m1n m2p m2n
 +      cfs1 cfs2 cfm1 cfm2 itune vng kick rng rngb                       gmc_core
 xcms1  vdd vss outp outn vcm ibc1 cfs1                                   cmfb_amp
 xcms2  vdd vss s2p s2n vcm ibc2 cfs2                                     cmfb_amp
 xcmm1  vdd vss m1p m1n vcm ibc3 cfm1                                     cmfb_amp
 xcmm2  vdd vss m2p m2n vcm ibc4 cfm2                                     cmfb_amp
-xamp   vdd vss m1p m1n iba en vng itune                                  amp_loop
+xamp   vdd vss m1p m1n iba ena vng itune                                 amp_loop
 xsq    vdd vss m1p m1n ibs mclk                                          squarer
 cw_itune itune vss 15f
 cw_vcm   vcm   vss 20f

@@ -39,6 +39,10 @@ cloadn outn 0 50f
 
 xdut vdd 0 inp inn outp outn vcm ref en range iref ifbpf
 
+* Kit flip-flops toggling under gear at the default trtol of 7 turn the
+* solution to NaN now and then, and the run stops; trtol=2 has not.
+.option trtol=2
+
 .control
 set wr_singlescale
 set wr_vecnames

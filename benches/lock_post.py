@@ -4,12 +4,11 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.getcwd())
 from meas.lock import lock_time                       # noqa: E402
 from meas.ringdown import fit_ringdown                # noqa: E402
-from meas.waveform import MeasureError, crossings, read_wrdata, resample  # noqa: E402
+from meas.waveform import (MeasureError, crossings, read_wrdata,  # noqa: E402
+                           refuse_unknowns, resample, window_mean)
 
 SPAN = (0.55, 1.9)
 
@@ -21,6 +20,9 @@ def main():
     data = read_wrdata(os.path.join(run, "lock.txt"),
                        ["time", "vout", "mclk", "vctl", "step", "enable", "idd", "itune", "icgm"])
     t = data["time"]
+
+    # the sequencer's logic runs in Icarus, which logs any unknown output
+    refuse_unknowns(os.path.join(run, "run.log"))
 
     # bench timing from its own stimuli
     t_en = crossings(t, data["enable"], vdd / 2, "rise")
@@ -39,15 +41,13 @@ def main():
     print(f"itune_ua = {itune * 1e6:.4f}")
 
     # lock point against the converter's span, 0.55 to 1.9 of the constant-gm current
-    final = t > t[-1] - 1e-6
-    factor = itune / abs(np.mean(data["icgm"][final]))
+    factor = itune / abs(window_mean(t, data["icgm"], t[-1] - 1e-6, t[-1]))
     print(f"tuning_factor = {factor:.4f}")
     print(f"span_low_pct = {(factor / SPAN[0] - 1) * 100:.3f}")
     print(f"span_high_pct = {(SPAN[1] / factor - 1) * 100:.3f}")
 
     # supply current while locked, before the steps
-    locked = (t > t_up - 1e-6) & (t < t_up)
-    print(f"idd_ma = {np.mean(data['idd'][locked]) * 1e3:.5f}")
+    print(f"idd_ma = {window_mean(t, data['idd'], t_up - 1e-6, t_up) * 1e3:.5f}")
 
     # ring-down: the difference of the two step records cancels the master's feedthrough
     # both records stop short of the next edge or the end of the run

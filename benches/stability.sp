@@ -33,14 +33,14 @@ rinn   cmx inn 100
 cloadp outp 0 50f
 cloadn outn 0 50f
 
-xbias  vdd 0 en iref range rng rngb vcm vpre ibc1 ibc2 ibc3 ibc4 iba ibs  bias
+xbias  vdd 0 en iref range rng rngb ena vcm vpre ibc1 ibc2 ibc3 ibc4 iba ibs  bias
 xcore  vdd 0 vcm inp inn outp outn s2p s2n m1p m1n m2p m2n
 +      cfs1y cfs2y cfm1y cfm2y itune vng kick rng rngb                   gmc_core
 xcms1  vdd 0 outp outn vcm ibc1 cfs1x                                    cmfb_amp
 xcms2  vdd 0 s2p s2n vcm ibc2 cfs2x                                      cmfb_amp
 xcmm1  vdd 0 m1p m1n vcm ibc3 cfm1x                                      cmfb_amp
 xcmm2  vdd 0 m2p m2n vcm ibc4 cfm2x                                      cmfb_amp
-xamp   vdd 0 m1p m1n iba en vng itune                                    amp_loop
+xamp   vdd 0 m1p m1n iba ena vng itune                                   amp_loop
 xsq    vdd 0 m1p m1n ibs mclk                                            squarer
 
 * loop breaks: series voltage and shunt current injection at each CMFB output

@@ -29,23 +29,38 @@ cloadn outn 0 50f
 xdut vdd 0 inp inn outp outn vcm ref en range iref ifbpf
 
 * ---------------------------------------------------------------------------
-* Master: forced tuning current at a span end, seeded, no kick
+* Masters: forced tuning current at each span end, seeded, no kick
 * ---------------------------------------------------------------------------
-.param itun = 5.5u
+* Both span ends run beside the whole IP in one transient, because the
+* sequencer's d_cosim instance cannot be run a second time in one session.
+.param ilow  = 5.5u
+.param ihigh = 19u
 vsup2   vdd2 0 {vdd}
 vrange2 range2x 0 {range * vdd}
 rrange2 range2x range2 1k
-iiref2  0 iref2 10u
-riref2  iref2 vdd2 10meg
-iitune2 0 itune2 {itun}
-ritune2 itune2 0 10meg
 rkick2  kick2 0 100
-ecm2    cm2x 0 vcm2 0 1
-rinp2   cm2x inp2 100
-rinn2   cm2x inn2 100
-cloadp2 outp2 0 50f
-cloadn2 outn2 0 50f
-xh vdd2 0 inp2 inn2 outp2 outn2 m1p m1n vcm2 vdd2 range2 iref2 itune2 kick2 mclk2 rng2 rngb2 harness
+
+iirefl  0 irefl 10u
+rirefl  irefl vdd2 10meg
+iitunel 0 itunel {ilow}
+ritunel itunel 0 10meg
+ecml    cmlx 0 vcml 0 1
+rinpl   cmlx inpl 100
+rinnl   cmlx innl 100
+cloadpl outpl 0 50f
+cloadnl outnl 0 50f
+xhl vdd2 0 inpl innl outpl outnl m1pl m1nl vcml vdd2 range2 irefl itunel kick2 mclkl rngl rngbl harness
+
+iirefh  0 irefh 10u
+rirefh  irefh vdd2 10meg
+iituneh 0 ituneh {ihigh}
+rituneh ituneh 0 10meg
+ecmh    cmhx 0 vcmh 0 1
+rinph   cmhx inph 100
+rinnh   cmhx innh 100
+cloadph outph 0 50f
+cloadnh outnh 0 50f
+xhh vdd2 0 inph innh outph outnh m1ph m1nh vcmh vdd2 range2 irefh ituneh kick2 mclkh rngh rngbh harness
 
 * seed: 1 fF from each master node to an opposite bench step puts about
 * seed volts across the integrator's 1.3 pF, and loads it by under 0.1%
@@ -53,19 +68,19 @@ xh vdd2 0 inp2 inn2 outp2 outn2 m1p m1n vcm2 vdd2 range2 iref2 itune2 kick2 mclk
 .param vseed = {seed * 1.3p / cseed / 2}
 vseed  sdp 0 pwl(0 0 20n 0 21n {vseed})
 eseed  sdn 0 sdp 0 -1
-cseedp sdp m1p {cseed}
-cseedn sdn m1n {cseed}
+cseedpl sdp m1pl {cseed}
+cseednl sdn m1nl {cseed}
+cseedph sdp m1ph {cseed}
+cseednh sdn m1nh {cseed}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vcm) v(xdut.vpre) v(xdut.icgm) v(xdut.itune) v(xdut.icp) v(xdut.ibc1) v(xdut.iba) v(xdut.ibs) v(xdut.cfs1) v(xdut.cfs2) v(xdut.cfm1) v(xdut.cfm2) v(xdut.vctl) v(m1p) v(m1n)
+save v(vcm) v(xdut.vpre) v(xdut.icgm) v(xdut.itune) v(xdut.icp) v(xdut.ibc1) v(xdut.iba) v(xdut.ibs) v(xdut.cfs1) v(xdut.cfs2) v(xdut.cfm1) v(xdut.cfm2) v(xdut.vctl) v(m1pl) v(m1nl) v(m1ph) v(m1nh)
 tran 1n 2.5u 0 2n
-let vm = v(m1p) - v(m1n)
+let vm = v(m1pl) - v(m1nl)
 wrdata startup_lo.txt vm v(vcm) v(xdut.vpre) v(xdut.icgm) v(xdut.itune) v(xdut.icp) v(xdut.ibc1) v(xdut.iba) v(xdut.ibs) v(xdut.cfs1) v(xdut.cfs2) v(xdut.cfm1) v(xdut.cfm2) v(xdut.vctl)
-alter iitune2 dc = 19u
-tran 1n 2.5u 0 2n
-let vm = v(m1p) - v(m1n)
+let vm = v(m1ph) - v(m1nh)
 wrdata startup_hi.txt vm
 .endc
 .end

@@ -223,16 +223,63 @@ amplitude loop had already pulled the negative-g tail to zero.
 
 F38. In the first full sign-off run the whole IP's operating point with
 enable low failed at ss_cold and ff_cold in both ranges ("transient op
-failed, timestep too small"), so those lock runs gave no figure. Open.
+failed, timestep too small"), so those lock runs gave no figure. See F43.
 
 F39. The same run stopped with "timestep too small, trouble with node en" at
 tt (10.7 MHz, 1.59 us) and at ss_hot (10.7 MHz at 4.90 us, 21.4 MHz at
 1.96 us). On a copy of the tt, 10.7 MHz deck, 1 pF on en (a 1 ns time
-constant with its 1 kohm source) let the run pass 2.5 us. Open: the enable
-input wants a buffer or an RC deglitch inside the IP, so the net that fans
-out to every block is not a stiff node.
+constant with its 1 kohm source) let the run pass 2.5 us. See F41 and F42.
 
 F40. In those runs the master did not start from the kick at ss_hot in either
 range, and at tt, 10.7 MHz it ran at 0.90 of the reference before the PFD
 was released. The amplitude-loop changes of F32 were checked in the harness
 with enable high from t = 0, not in the whole IP after an enable edge. Open.
+
+F41. The enable pin fanned out straight to every block and to four flip-flop
+resets in tune_ctrl, so the whole-IP run stopped at node en (F39). The pin now
+drives one kit buffer in bias, whose output ena enables every block.
+
+F42. With the buffer in, the tt, 10.7 MHz lock run still stopped with
+"timestep too small", now at node ref on a reference edge. With ngdebug set,
+ngspice showed every node as NaN from that step on. A single kit flip-flop
+that toggles at 25 MHz does the same under gear integration at reltol 1e-4
+after 240 to 330 clock edges, with or without rshunt and gmin, while
+trapezoidal integration let the whole IP run to 4.1 us and no further. With
+trtol = 2 (default 7) the same flip-flop ran 1,500 edges and every whole-IP
+run so far has ended normally, so the lock bench, where the PFD's kit
+flip-flops switch, now sets trtol=2.
+
+F43. With the enable buffer the operating point with enable low failed at
+ss_hot as well, and it still failed at ss_cold (F38): the first Newton
+iterations gave NaN, then gmin and source stepping failed. With a 10 Gohm
+shunt from every node (rshunt=1e10) instead of 1000 Gohm it converges at all
+four corners. 100 pA at 1 V is far below every bias current in the IP, and it
+moved the tt, 10.7 MHz centre by 0.02% (0.797% against 0.777% from the
+reference).
+
+F44. The lock bench averaged the supply current over the samples of its 1 us
+window. Time points crowd at clock edges, so the edges' current spikes
+counted several times over: two runs of one circuit at tt, 10.7 MHz gave
+0.41 mA and 0.47 mA. The bench now takes the time average (0.371 mA in both),
+and so do the final tuning and constant-gm currents.
+
+F45. With trtol = 2 a lock run with tune_ctrl at transistor level took 37
+CPU-minutes at tt, 10.7 MHz, and the 21.4 MHz run did not finish within its
+60 minutes. The whole-IP benches now run tune_ctrl's gate netlist in
+ngspice's d_cosim (Icarus), behind a kit buffer on every bridge
+(ip/tune_ctrl_cosim.spice). The tt, 10.7 MHz run then takes 12.7
+CPU-minutes and gives the same lock (4.108 us against 4.108 us, centre 0.777%
+against 0.777%, Q 9.41 against 9.41).
+
+F46. The startup bench ran the whole IP twice in one ngspice session (one
+transient a span end), which the d_cosim instance cannot do ("This VVP
+simulation has already run"). Both span-end masters now run beside the whole
+IP in one transient.
+
+F47. With the 10 Gohm shunt of F43 the bias settles in 1.06 us after enable
+at tt, 21.4 MHz, against 0.36 us with 1000 Gohm: the integrator-1 common-mode
+loops (cfs1 and cfm1) drift by about 45 mV for 1.5 us, to the same final
+values. The start-up thus depends on what some node holds in power-down,
+which only leakage sets on silicon. The node is not found yet; the damping
+cell's half A, whose 25 nA tails charge a 6 mm rppd, is the first suspect.
+Open.

@@ -1,13 +1,17 @@
 * ============================================================================
-* bias.spice   Reference mirrors, vcm, precharge voltage, range buffers
+* bias.spice   Enable and range buffers, reference mirrors, vcm, vpre
 * ============================================================================
-.subckt bias vdd vss en iref range rng rngb vcm vpre ibc1 ibc2 ibc3 ibc4 iba ibs
+.subckt bias vdd vss en iref range rng rngb ena vcm vpre ibc1 ibc2 ibc3 ibc4 iba ibs
 
 * ----------------------------------------------------------------------------
-* Enable inverter
+* Enable buffer and inverter
 * ----------------------------------------------------------------------------
-xinvp  enb   en    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u          $ logic only
-xinvn  enb   en    vss   vss  sg13_lv_nmos w=0.5u l=0.13u          $ logic only
+* Every block takes its enable from ena, so the pin sees one gate and the net
+* that fans out is driven by a cell, not by the pin's source impedance.
+xenb   ena   en    vdd   vss  sg13g2_buf_2                          $ drives about 40 gates
+cwena  ena   vss   20f                                              $ wire estimate, runs to every block
+xinvp  enb   ena   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u          $ logic only
+xinvn  enb   ena   vss   vss  sg13_lv_nmos w=0.5u l=0.13u          $ logic only
 
 * ----------------------------------------------------------------------------
 * Range buffers
@@ -29,7 +33,7 @@ cwir   iref  vss   5f                                               $ wire estim
 * ----------------------------------------------------------------------------
 xmb    bx    rm    vss   vss  sg13_lv_nmos w=4u l=8u m=4           $ 5 uA into the PMOS diode
 xmbc   by    iref  bx    vss  sg13_lv_nmos w=1u l=1u m=4           $ cascode
-xmbs   pb    en    by    vss  sg13_lv_nmos w=2u l=0.13u            $ enable, inside the cascode
+xmbs   pb    ena   by    vss  sg13_lv_nmos w=2u l=0.13u            $ enable, inside the cascode
 xpb    pb    pb    vdd   vdd  sg13_lv_pmos w=4u l=2u m=2           $ diode, long L for output resistance
 xpc1   ibc1  pb    vdd   vdd  sg13_lv_pmos w=4u l=2u m=4           $ 2:1, 10 uA
 xpc2   ibc2  pb    vdd   vdd  sg13_lv_pmos w=4u l=2u m=4
@@ -37,7 +41,7 @@ xpc3   ibc3  pb    vdd   vdd  sg13_lv_pmos w=4u l=2u m=4
 xpc4   ibc4  pb    vdd   vdd  sg13_lv_pmos w=4u l=2u m=4
 xpca   iba   pb    vdd   vdd  sg13_lv_pmos w=4u l=2u m=4
 xpcs   ibs   pb    vdd   vdd  sg13_lv_pmos w=4u l=2u m=4
-xpbo   pb    en    vdd   vdd  sg13_lv_pmos w=1u l=0.13u            $ outputs off in power-down
+xpbo   pb    ena   vdd   vdd  sg13_lv_pmos w=1u l=0.13u            $ outputs off in power-down
 cwpb   pb    vss   5f                                               $ wire estimate
 
 * ----------------------------------------------------------------------------
@@ -45,7 +49,7 @@ cwpb   pb    vss   5f                                               $ wire estim
 * ----------------------------------------------------------------------------
 xmv    vx    rm    vss   vss  sg13_lv_nmos w=4u l=8u m=4           $ 5 uA
 xmvc   vy    iref  vx    vss  sg13_lv_nmos w=1u l=1u m=4           $ cascode
-xmvs   vcm   en    vy    vss  sg13_lv_nmos w=2u l=0.13u            $ enable; vcm rises to vdd when off
+xmvs   vcm   ena   vy    vss  sg13_lv_nmos w=2u l=0.13u            $ enable; vcm rises to vdd when off
 xrv1   vdd   rv1   vss  rppd w=1u l=26u                             $ 7 kohm units, eight set 0.28 V
 xrv2   rv1   rv2   vss  rppd w=1u l=26u
 xrv3   rv2   rv3   vss  rppd w=1u l=26u
@@ -81,12 +85,12 @@ xrq2   rq1   rq2   vss  rppd w=1u l=8u
 xrq3   rq2   rq3   vss  rppd w=1u l=8u
 xrq4   rq3   qb    vss  rppd w=1u l=8u
 xqta   qas   rm    vss   vss  sg13_lv_nmos w=4u l=8u m=3           $ 3.75 uA control-side tail
-xqtas  qa    en    qas   vss  sg13_lv_nmos w=2u l=0.13u            $ enable
+xqtas  qa    ena   qas   vss  sg13_lv_nmos w=2u l=0.13u            $ enable
 xqtb   qbs   rm    vss   vss  sg13_lv_nmos w=4u l=8u m=6           $ 7.5 uA reference-side tail
-xqtbs  qb    en    qbs   vss  sg13_lv_nmos w=2u l=0.13u            $ enable
+xqtbs  qb    ena   qbs   vss  sg13_lv_nmos w=2u l=0.13u            $ enable
 xqr    qr    qr    vdd   vdd  sg13_lv_pmos w=2u l=2u m=16          $ 16 units
 xql    g     qr    vdd   vdd  sg13_lv_pmos w=2u l=2u m=9           $ 9 units, sets the 9:16 split
-xqrof  qr    en    vdd   vdd  sg13_lv_pmos w=1u l=0.13u            $ load off in power-down
+xqrof  qr    ena   vdd   vdd  sg13_lv_pmos w=1u l=0.13u            $ load off in power-down
 xgof   g     enb   vss   vss  sg13_lv_nmos w=1u l=0.13u            $ followers off in power-down
 xcg    g     vss   cap_cmim w=8u l=8u                               $ 0.1 pF, dominant pole of the replica loop
 
@@ -99,11 +103,11 @@ xcg    g     vss   cap_cmim w=8u l=8u                               $ 0.1 pF, do
 xfr    vdd   g     vrep  vss  sg13_lv_nmos w=4u l=0.5u m=2         $ replica follower
 xfrt   frx   rm    vss   vss  sg13_lv_nmos w=1u l=2u m=2           $ replica follower tail
 xfrc   frs   iref  frx   vss  sg13_lv_nmos w=1u l=1u m=2           $ cascode
-xfrs   vrep  en    frs   vss  sg13_lv_nmos w=2u l=0.13u            $ enable
+xfrs   vrep  ena   frs   vss  sg13_lv_nmos w=2u l=0.13u            $ enable
 xfo    vdd   g     vpre  vss  sg13_lv_nmos w=4u l=0.5u m=16        $ 8x the replica
 xfot   fox   rm    vss   vss  sg13_lv_nmos w=1u l=2u m=16          $ 8x the replica tail, short units keep rm light
 xfoc   fos   iref  fox   vss  sg13_lv_nmos w=1u l=1u m=16          $ cascode, keeps vpre steps off rm
-xfos   vpre  en    fos   vss  sg13_lv_nmos w=4u l=0.13u            $ enable
+xfos   vpre  ena   fos   vss  sg13_lv_nmos w=4u l=0.13u            $ enable
 xfoff  vpre  enb   vss   vss  sg13_lv_nmos w=2u l=0.13u            $ discharges the loop filter in power-down
 cwvq   vrep  vss   5f                                               $ wire estimate
 .ends bias

@@ -3,13 +3,14 @@
 * ============================================================================
 * Included by the benches; the leaves come from signoff's cell list.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ip/tune_ctrl_cosim.spice
 
 .subckt ifbpf vdd vss inp inn outp outn vcm ref en range iref
 
 * bias and tuning current
-xbias  vdd vss en iref range rng rngb vcm vpre ibc1 ibc2 ibc3 ibc4 iba ibs  bias
-xcgm   vdd vss en icgm                                                   cgm_bias
-xv2i   vdd vss en vctl icgm itune icp flo fhi                            v2i
+xbias  vdd vss en iref range rng rngb ena vcm vpre ibc1 ibc2 ibc3 ibc4 iba ibs  bias
+xcgm   vdd vss ena icgm                                                  cgm_bias
+xv2i   vdd vss ena vctl icgm itune icp flo fhi                           v2i
 
 * filter and master
 xcore  vdd vss vcm inp inn outp outn s2p s2n m1p m1n m2p m2n
@@ -18,14 +19,14 @@ xcms1  vdd vss outp outn vcm ibc1 cfs1                                   cmfb_am
 xcms2  vdd vss s2p s2n vcm ibc2 cfs2                                     cmfb_amp
 xcmm1  vdd vss m1p m1n vcm ibc3 cfm1                                     cmfb_amp
 xcmm2  vdd vss m2p m2n vcm ibc4 cfm2                                     cmfb_amp
-xamp   vdd vss m1p m1n iba en vng itune                                  amp_loop
+xamp   vdd vss m1p m1n iba ena vng itune                                 amp_loop
 
 * tuning loop
 xsq    vdd vss m1p m1n ibs mclk                                          squarer
 xpfd   vdd vss ref mclk pfdrst up upb dn dnb                             pfd
 xcp    vdd vss up upb dn dnb icp rng rngb vctl                           chargepump
 xlf    vdd vss vctl rng rngb pre vpre                                    loop_filter
-xctl   vdd vss en rng ref mclk pfdrst pre kick                           tune_ctrl
+xctl   vdd vss ena rng ref mclk pfdrst pre kick                          tune_ctrl_cosim
 
 * wire estimates between blocks
 cw_vctl  vctl  vss 10f

@@ -3,7 +3,7 @@
 # ============================================================================
 import numpy as np
 
-from .waveform import MeasureError
+from .waveform import MeasureError, window_mean
 
 
 def settle_time(t, x, final, tolerance):
@@ -42,7 +42,7 @@ def lock_time(edges, fref, t_current, current, t_enable, t_stop,
     in_final = (t_current >= final_window[0]) & (t_current <= final_window[1])
     if np.count_nonzero(in_final) < 2:
         raise MeasureError("final window holds no current samples")
-    final = np.mean(current[in_final])
+    final = window_mean(t_current, current, *final_window)
     judged = (t_current >= t_enable) & (t_current <= t_stop)
     t_curr = settle_time(t_current[judged], current[judged], final, current_tol)
     return max(t_freq, t_curr) - t_enable, final

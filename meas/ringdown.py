@@ -17,6 +17,13 @@ def fit_ringdown(t, v, floor=0.05):
     if t.size < 64:
         raise MeasureError("ring-down record too short")
     v = v - np.median(v[-max(8, t.size // 8):])
+
+    # Cut the tail once the ring is under the floor. There the record is
+    # solver noise, whose fast zero crossings say nothing about the ring.
+    loud = np.nonzero(np.abs(v) >= floor * np.abs(v).max())[0]
+    after = np.nonzero(np.sign(v[loud[-1]:-1]) * np.sign(v[loud[-1] + 1:]) < 0)[0]
+    if after.size:
+        t, v = t[:loud[-1] + after[0] + 2], v[:loud[-1] + after[0] + 2]
     zeros, peak_t, peak_a = half_cycle_peaks(t, v)
     if zeros.size < 8:
         raise MeasureError(f"ring-down has {zeros.size} zero crossings, needs 8 or more")

@@ -35,6 +35,17 @@ def read_wrdata(path, names):
     return out
 
 
+def refuse_unknowns(path, marker="unknown output"):
+    """Fail when a simulator log holds a line with marker, or cannot be read."""
+    try:
+        with open(path) as handle:
+            hits = [line.strip() for line in handle if marker in line]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if hits:
+        raise MeasureError(f"{path}: {len(hits)} lines report an unknown, first: {hits[0]}")
+
+
 def crossings(t, v, level, edge="rise"):
     """Times where v crosses level, linearly interpolated."""
     t = np.asarray(t, float)
@@ -58,6 +69,19 @@ def resample(t, v, start, stop, step):
         raise MeasureError(f"window {start:.4g}..{stop:.4g} s lies outside the record {t[0]:.4g}..{t[-1]:.4g} s")
     grid = np.arange(start, stop, step)
     return grid, np.interp(grid, t, v)
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v between start and stop; a simulator's time points
+    crowd at edges, so a plain mean of the samples would weight them."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g}..{stop:.4g} s lies outside the record {t[0]:.4g}..{t[-1]:.4g} s")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(grid, t, v)
+    return np.sum((values[1:] + values[:-1]) * np.diff(grid)) / (2 * (stop - start))
 
 
 def half_cycle_peaks(t, v):

@@ -9,7 +9,7 @@ from meas.lock import lock_time
 from meas.overshoot import margin_from_damping, step_margin
 from meas.ringdown import fit_ringdown
 from meas.twotone import im3_dbc
-from meas.waveform import MeasureError, crossings, read_wrdata
+from meas.waveform import MeasureError, crossings, read_wrdata, refuse_unknowns, window_mean
 
 
 def ring(f0, q, length=2e-6, points=64, offset=0.0, phase=0.3):
@@ -52,6 +52,39 @@ def test_wrdata_refuses_missing_file_and_vector(tmp_path):
         read_wrdata(path, ["time", "v(c)"])
 
 
+def test_window_mean_weights_by_time_not_by_sample():
+    # 0.1 mA base with a 1 mA pulse 1 ns wide every 10 ns; the pulses carry most samples
+    edges = np.arange(0, 100e-9, 10e-9)
+    high = np.concatenate([np.linspace(e + 1e-12, e + 1e-9, 50) for e in edges])
+    low = np.concatenate([edges, edges + 1.001e-9, edges + 5e-9, [100e-9]])
+    t = np.concatenate([high, low])
+    i = np.concatenate([np.full(high.size, 1.1e-3), np.full(low.size, 0.1e-3)])
+    order = np.argsort(t)
+    t, i = t[order], i[order]
+    assert window_mean(t, i, 0, 100e-9) == pytest.approx(0.2e-3, rel=0.02)
+    assert np.mean(i) > 0.8e-3
+
+
+def test_window_mean_refuses_a_window_outside_the_record():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        window_mean(t, t, 0.5e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        window_mean(t, t, 0.6e-6, 0.5e-6)
+
+
+def test_refuse_unknowns_reads_the_log(tmp_path):
+    clean = tmp_path / "clean.log"
+    clean.write_text("No. of Data Rows : 100\n")
+    refuse_unknowns(clean)
+    dirty = tmp_path / "dirty.log"
+    dirty.write_text("tran\ntune_ctrl_cosim: unknown output x10 at 1.5\n")
+    with pytest.raises(MeasureError, match="unknown"):
+        refuse_unknowns(dirty)
+    with pytest.raises(MeasureError):
+        refuse_unknowns(tmp_path / "none.log")
+
+
 # ---------------------------------------------------------------- ring-down
 @pytest.mark.parametrize("f0,q", [(21.4e6, 10.0), (10.7e6, 10.0), (21.4e6, 8.0), (10.7e6, 12.0)])
 def test_ringdown_finds_frequency_and_q(f0, q):
@@ -59,6 +92,16 @@ def test_ringdown_finds_frequency_and_q(f0, q):
     f_fit, q_fit = fit_ringdown(t, v)
     assert f_fit == pytest.approx(f0, rel=1e-3)
     assert q_fit == pytest.approx(q, rel=0.02)
+
+
+def test_ringdown_ignores_a_noisy_tail():
+    # a tail of fast noise, as left by the difference of two runs, once the ring is gone
+    t, v = ring(21.4e6, 10.0, length=40 * 10.0 / 21.4e6)
+    rng = np.random.default_rng(7)
+    v = v + 2e-6 * rng.standard_normal(t.size)
+    f_fit, q_fit = fit_ringdown(t, v)
+    assert f_fit == pytest.approx(21.4e6, rel=2e-3)
+    assert q_fit == pytest.approx(10.0, rel=0.02)
 
 
 def test_ringdown_refuses_short_or_growing_records():

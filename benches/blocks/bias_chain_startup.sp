@@ -27,7 +27,7 @@ iref   vir   iref  10u
 * ============================================================================
 * Bias and its clients
 * ============================================================================
-xbias  vdd   vss   en    iref  range rng   rngb  vcm   vpre  ibc1  ibc2  ibc3  ibc4  iba   ibs  bias
+xbias  vdd   vss   en    iref  range rng   rngb  ena   vcm   vpre  ibc1  ibc2  ibc3  ibc4  iba   ibs  bias
 cwvcm  vcm   vss   20f                                  $ wire estimate, as at the top level
 
 * cmfb_amp and amp_loop inputs: 4u/2u diode, three follower tails and a bias tail
@@ -60,9 +60,9 @@ vsd    vsd   0     0.3
 * ============================================================================
 * Constant-gm bias, v2i and the loop filter held at vpre
 * ============================================================================
-xcgm   vdd   vss   en    icgm  cgm_bias
+xcgm   vdd   vss   ena   icgm  cgm_bias
 vic    icgm  icg   0
-xv2i   vdd   vss   en    vctl  icg   itune icp   flo   fhi  v2i
+xv2i   vdd   vss   ena   vctl  icg   itune icp   flo   fhi  v2i
 xlf    vdd   vss   vctl  rng   rngb  pre   vpre  loop_filter
 cwvctl vctl  vss   10f                                  $ wire estimate, as at the top level
 cflo   flo   vss   2f                                   $ wire estimate

@@ -21,7 +21,7 @@ iref   vir   iref  10u
 * ============================================================================
 * Device under test and clients
 * ============================================================================
-xdut   vdd   vss   en    iref  range rng   rngb  vcm   vpre  ibc1  ibc2  ibc3  ibc4  iba   ibs  bias
+xdut   vdd   vss   en    iref  range rng   rngb  ena   vcm   vpre  ibc1  ibc2  ibc3  ibc4  iba   ibs  bias
 vm1    ibc1  d1    0
 vm2    ibc2  d2    0
 vm3    ibc3  d3    0
@@ -40,9 +40,9 @@ xinl2  l2    rngb  vdd   vss   sg13g2_inv_1
 * precharge path: loop-filter C1 through the pre switch, and the v2i input
 rsw    vpre  vctl  2k
 cc1    vctl  vss   20p
-xcgm   vdd   vss   en    icgm  cgm_bias
+xcgm   vdd   vss   ena   icgm  cgm_bias
 vic    icgm  icg   0
-xv2i   vdd   vss   en    vctl  icg   it    ip    flo   fhi  v2i
+xv2i   vdd   vss   ena   vctl  icg   it    ip    flo   fhi  v2i
 vit    it    itd   0
 xlt    itd   itd   vss   vss   sg13_lv_nmos w=2u l=1u m=4
 xlp    ip    ip    vss   vss   sg13_lv_nmos w=2u l=1u m=4

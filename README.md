@@ -91,7 +91,8 @@ The following table lists where the parts of the IP are.
 | Path | Contents |
 |------|----------|
 | `ip/` | one SPICE subcircuit a block, and the top level `ifbpf.spice` |
-| `rtl/tune_ctrl.sv` | start-up sequencer, synthesised into `ip/tune_ctrl.spice` |
+| `rtl/tune_ctrl.sv` | start-up sequencer, synthesised into `ip/tune_ctrl.spice` (kit cells) and `ip/tune_ctrl.v` (gate netlist) |
+| `ip/tune_ctrl_cosim.*` | the gate netlist in ngspice's d_cosim, with a kit buffer on every bridge; the whole-IP benches use it |
 | `benches/` | sign-off benches (`lock`, `im3`, `offset`, `stability`, `pll`, `startup`) |
 | `benches/blocks/` | block benches, run with `tools/blocksim` |
 | `meas/` | measurement scripts of the benches, tested in `tests/` |
