@@ -24,44 +24,62 @@ rectifier inputs and kick switch, so every integrator node is loaded alike.
    cmfb_amp x4 (source-follower sense)     amp_loop: master amplitude -> negative-g tail
    squarer: master -> mclk                 ref -> pfd <- mclk -> chargepump -> loop_filter -> vctl
    cgm_bias (rppd as the degeneration) -> v2i (0.55 to 1.9 of icgm, from vctl) -> itune, icp
-   bias (iref, vcm, vpre, range buffers)   tune_ctrl: en, range, ref, mclk -> pfdrst, pre, kick
+   bias (en and range buffers, iref, vcm)  tune_ctrl: ena, range, ref, mclk -> pfdrst, pre, kick
 ```
 
 ## 1 Results
 
-This is the first whole circuit: every block is transistors on the schematic,
-with estimated wire loads, and no block is drawn yet. The figures below come
-from the full sign-off run (`make test` in a clean clone, all four corners,
-both ranges). All are from the schematic. `signoff/pending` lists each row that is not met yet, with
-its reason.
+This is the first whole circuit: every analog block is transistors on the
+schematic, with estimated wire loads, and no block is drawn yet. The whole-IP
+benches run the sequencer's gate netlist in ngspice's d_cosim (Icarus), with
+a kit buffer on every bridge; the PFD stays at transistor level, and tune_ctrl
+at transistor level keeps its own block benches. The figures below come from
+one full sign-off run (`.ci/run` in a clean clone with an empty HOME, commit
+d56d5b3, all four corners, both ranges). All are from the schematic.
+`signoff/pending` lists each row that is not met yet, with its reason.
 
 The following table lists the main figures at the typical corner.
 
-| Figure | 21.4 MHz | 10.7 MHz | Run |
-|--------|----------|----------|-----|
-| Lock time from enable | 2.98 us | no figure | `lock`, tt |
-| Slave centre frequency after lock | 21.578 MHz (0.83% high) | no figure | `lock`, tt |
-| Slave Q after lock | 9.55 | no figure | `lock`, tt |
-| Supply current, locked | 0.630 mA | - | `lock`, tt |
-| Tuning current at lock | 11.86 uA (1.26 of the constant-gm current) | - | `lock`, tt |
-| IM3, two tones 200 kHz apart, 20 mV pp each | -46.3 dBc | see below | `im3`, tt |
-| Tuning-loop phase margin | 55.3 deg at 921 kHz | 55.2 deg at 464 kHz | `pll`, tt |
-| Common-mode loop phase margins | 64 deg to 110 deg | 51 deg to 73 deg | `stability`, tt |
-| Amplitude loop margin (envelope overshoot) | 9.0 deg, 9.3 deg | 28 deg, 18 deg | `stability`, tt |
-| Master from a 64 uV seed to 90% amplitude | 0.65 us, 0.38 us | 1.31 us, 0.71 us | `startup`, tt, low and high span end |
-| Bias settling after enable | 0.36 us | 1.16 us | `startup`, tt |
+| Figure | 21.4 MHz | 10.7 MHz | Limit | Run |
+|--------|----------|----------|-------|-----|
+| Lock time from enable | 3.03 us | 4.11 us | 8 us | `lock`, tt |
+| Slave centre frequency after lock | 21.577 MHz (0.83% high) | 10.784 MHz (0.78% high) | 2.5% | `lock`, tt |
+| Slave Q after lock | 9.55 | 9.40 | 8.5 to 11.5 | `lock`, tt |
+| Supply current, locked | 0.494 mA | 0.367 mA | 1.2 mA (21.4 MHz) | `lock`, tt |
+| Tuning current at lock | 11.81 uA (1.25 of the constant-gm current) | 11.30 uA (1.20) | 0.55 to 1.9 | `lock`, tt |
+| IM3, two tones 200 kHz apart, 20 mV pp each | -46.3 dBc | -45.1 dBc | -40 dBc | `im3`, tt |
+| Tuning-loop phase margin | 55.3 deg at 923 kHz | 55.2 deg at 464 kHz | 45 deg | `pll`, tt |
+| Common-mode loop phase margins | 64 deg to 110 deg | 51 deg to 73 deg | 45 deg | `stability`, tt |
+| Amplitude loop margin (envelope overshoot), low and high span end | 9.2 deg, 8.9 deg | 17.5 deg, 28.7 deg | 45 deg | `stability`, tt |
+| Master from a 64 uV seed to 90% amplitude, low and high span end | 0.64 us, 0.38 us | 1.31 us, 0.71 us | 2 us | `startup`, tt |
+| Bias settling after enable | 1.06 us | 1.16 us | 1 us | `startup`, tt |
 
-The 10.7 MHz lock run at tt stopped in ngspice at 1.59 us (doc/failures.rst,
-F39), so that range has no lock figure yet. Over all corners, IM3 runs from
--66.8 dBc to -38.3 dBc (ss_cold, 10.7 MHz), the tuning-loop margin from
-31.1 deg (ss_cold, 10.7 MHz) to 56.8 deg, and the charge pump's up and down
-currents at the lock point agree within -0.84% to +1.51%.
+Every lock run now runs to its end. At ff_cold the IP locks in both ranges
+(centre 1.26% and 0.94% high, Q 11.74 and 11.36, lock in 6.82 us and
+9.13 us). At ss_hot and ss_cold it does not lock: the tuning current stops at
+the V-to-I ceiling, 2.02 of the constant-gm current, with the master at
+20.19 MHz and 10.33 MHz (ss_hot) and 21.17 MHz and 10.67 MHz (ss_cold), because
+the constant-gm current does not track the core. The tt lock points sit 127%
+and 117% above the span floor and 52% and 59% below the ceiling, the ff_cold
+ones 21% and 17% above the floor.
 
-The 21.4 MHz lock run at tt took about 44 CPU-minutes on one thread for its
-12 us (read from the process table during the full run). No lock run at
-ss_hot, 10.7 MHz has completed yet, so its CPU time is not known; the one in
-the full run stopped at 4.90 us. The full sign-off run took 40.2 minutes of
-wall time on 8 cores (280 CPU-minutes).
+The trim search of the `im3` and `pll` benches and the `offset` bench still
+read the master's frequency by rounding a count of periods to the nominal
+frequency, which reads a master 30% off as nearly on frequency. Their figures
+away from tt are therefore not a measurement of the circuit: the trim search
+returns 9.6 uA to 10.9 uA at every corner, although the lock runs need more
+than 19 uA at ss_hot. In this run IM3 ranges from -67.2 dBc to -38.3 dBc
+(ss_cold, 10.7 MHz), the tuning-loop margin from 31.1 deg to 56.8 deg, the
+charge pump's up and down currents agree within -0.87% to +1.50%, and the
+offset bench reads +4.4% (sigma 0.58%) at 10.7 MHz and +8.4% (sigma 2.1%) at
+21.4 MHz, with a dead master in 5 of 30 samples in each range.
+
+A lock run takes 24.0 CPU-minutes at tt, 21.4 MHz, 12.7 at tt, 10.7 MHz and
+9.9 at ss_hot, 10.7 MHz (user time of one thread, `signoff sim
+signoff/ifbpf.toml lock --corner C --at range=R -j 1` on the same netlist).
+With tune_ctrl at transistor level the tt, 10.7 MHz run took 37 CPU-minutes
+and the tt, 21.4 MHz run 60 (doc/failures.rst, F45). The full sign-off run
+took 63.5 minutes of wall time on 8 cores (403 CPU-minutes).
 
 ## 2 Use
 
