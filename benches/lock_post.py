@@ -7,8 +7,9 @@ import sys
 sys.path.insert(0, os.getcwd())
 from meas.lock import lock_time                       # noqa: E402
 from meas.ringdown import fit_ringdown                # noqa: E402
+from meas.spice import refuse_unknowns                # noqa: E402
 from meas.waveform import (MeasureError, crossings, read_wrdata,  # noqa: E402
-                           refuse_unknowns, resample, window_mean)
+                           resample, window_mean)
 
 SPAN = (0.55, 1.9)
 

@@ -40,27 +40,22 @@ vrange2 range2x 0 {range * vdd}
 rrange2 range2x range2 1k
 rkick2  kick2 0 100
 
-iirefl  0 irefl 10u
-rirefl  irefl vdd2 10meg
-iitunel 0 itunel {ilow}
-ritunel itunel 0 10meg
-ecml    cmlx 0 vcml 0 1
-rinpl   cmlx inpl 100
-rinnl   cmlx innl 100
-cloadpl outpl 0 50f
-cloadnl outnl 0 50f
-xhl vdd2 0 inpl innl outpl outnl m1pl m1nl vcml vdd2 range2 irefl itunel kick2 mclkl rngl rngbl harness
+* one master, its own bias and reference, at a forced tuning current
+.subckt forced_master vdd range kick m1p m1n itun=5.5u
+iiref  0 iref 10u
+riref  iref vdd 10meg
+iitune 0 itune {itun}
+ritune itune 0 10meg
+ecm    cmx 0 vcm 0 1
+rinp   cmx inp 100
+rinn   cmx inn 100
+cloadp outp 0 50f
+cloadn outn 0 50f
+xh vdd 0 inp inn outp outn m1p m1n vcm vdd range iref itune kick mclk rng rngb harness
+.ends forced_master
 
-iirefh  0 irefh 10u
-rirefh  irefh vdd2 10meg
-iituneh 0 ituneh {ihigh}
-rituneh ituneh 0 10meg
-ecmh    cmhx 0 vcmh 0 1
-rinph   cmhx inph 100
-rinnh   cmhx innh 100
-cloadph outph 0 50f
-cloadnh outnh 0 50f
-xhh vdd2 0 inph innh outph outnh m1ph m1nh vcmh vdd2 range2 irefh ituneh kick2 mclkh rngh rngbh harness
+xml vdd2 range2 kick2 m1pl m1nl forced_master itun={ilow}
+xmh vdd2 range2 kick2 m1ph m1nh forced_master itun={ihigh}
 
 * seed: 1 fF from each master node to an opposite bench step puts about
 * seed volts across the integrator's 1.3 pF, and loads it by under 0.1%

@@ -58,3 +58,14 @@ def run(folder, name, text, timeout=1800):
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
     return figures
+
+
+def refuse_unknowns(path, marker="unknown output"):
+    """Fail when a simulator log holds a line with marker, or cannot be read."""
+    try:
+        with open(path) as handle:
+            hits = [line.strip() for line in handle if marker in line]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if hits:
+        raise MeasureError(f"{path}: {len(hits)} lines report an unknown, first: {hits[0]}")

@@ -35,17 +35,6 @@ def read_wrdata(path, names):
     return out
 
 
-def refuse_unknowns(path, marker="unknown output"):
-    """Fail when a simulator log holds a line with marker, or cannot be read."""
-    try:
-        with open(path) as handle:
-            hits = [line.strip() for line in handle if marker in line]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if hits:
-        raise MeasureError(f"{path}: {len(hits)} lines report an unknown, first: {hits[0]}")
-
-
 def crossings(t, v, level, edge="rise"):
     """Times where v crosses level, linearly interpolated."""
     t = np.asarray(t, float)

@@ -9,7 +9,8 @@ from meas.lock import lock_time
 from meas.overshoot import margin_from_damping, step_margin
 from meas.ringdown import fit_ringdown
 from meas.twotone import im3_dbc
-from meas.waveform import MeasureError, crossings, read_wrdata, refuse_unknowns, window_mean
+from meas.spice import refuse_unknowns
+from meas.waveform import MeasureError, crossings, read_wrdata, window_mean
 
 
 def ring(f0, q, length=2e-6, points=64, offset=0.0, phase=0.3):
