@@ -1,0 +1,52 @@
+# ============================================================================
+# frequency.py   Frequencies counted from crossings, centre of a response
+# ============================================================================
+import numpy as np
+
+from .waveform import MeasureError, crossings
+
+LEAST_CYCLES = 8
+
+
+def counted_frequency(t, v, start, stop, least=LEAST_CYCLES):
+    """Frequency (Hz) and peak amplitude (V) of v between start and stop.
+
+    The frequency is the number of whole periods between the first and the
+    last rising zero crossing in the window, over the time between them, so
+    it needs no nominal value and no rounding.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or t.size != v.size:
+        raise MeasureError("frequency needs matching time and value records")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g}..{stop:.4g} s lies outside the record "
+                           f"{t[0]:.4g}..{t[-1]:.4g} s")
+    inside = (t >= start) & (t <= stop)
+    rises = crossings(t[inside], v[inside], 0.0, "rise")
+    if rises.size < least + 1:
+        raise MeasureError(f"{max(rises.size - 1, 0)} whole cycles in the window, "
+                           f"at least {least} needed")
+    periods = rises.size - 1
+    return periods / (rises[-1] - rises[0]), float(np.max(np.abs(v[inside])))
+
+
+def response_centre(freq, response):
+    """Frequency where a bandpass response's phase passes through zero.
+
+    The response must be positive real at its centre; an inverted output, or
+    no crossing or more than one in the sweep, is refused.
+    """
+    freq = np.asarray(freq, float)
+    response = np.asarray(response, complex)
+    if freq.size < 2 or freq.size != response.size:
+        raise MeasureError("centre needs matching frequency and response records")
+    imag = response.imag
+    falls = np.nonzero((imag[:-1] > 0) & (imag[1:] <= 0) & (response.real[:-1] > 0))[0]
+    any_sign = np.nonzero(np.sign(imag[:-1]) * np.sign(imag[1:]) < 0)[0]
+    if falls.size != 1 or any_sign.size != 1:
+        raise MeasureError(f"{falls.size} centre crossings in the sweep "
+                           f"{freq[0] / 1e6:.3f}..{freq[-1] / 1e6:.3f} MHz, one expected")
+    k = falls[0]
+    w = imag[k] / (imag[k] - imag[k + 1])
+    return freq[k] + w * (freq[k + 1] - freq[k])
