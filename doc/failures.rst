@@ -274,7 +274,11 @@ against 0.777%, Q 9.41 against 9.41).
 F46. The startup bench ran the whole IP twice in one ngspice session (one
 transient a span end), which the d_cosim instance cannot do ("This VVP
 simulation has already run"). Both span-end masters now run beside the whole
-IP in one transient.
+IP in one transient. An operating point before that transient uses the
+instance up as well: a small deck with tune_ctrl_cosim alone, run with `op`
+and then `tran`, printed the same message and its kick never rose. The span
+ends of a corner therefore cannot be read from an operating point and set
+with `alter` in a deck that holds the whole IP.
 
 F47. With the 10 Gohm shunt of F43 the bias settles in 1.06 us after enable
 at tt, 21.4 MHz, against 0.36 us with 1000 Gohm: the integrator-1 common-mode
