@@ -5,7 +5,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ip/tune_ctrl_cosim.spice
 
-.subckt ifbpf vdd vss inp inn outp outn vcm ref en range iref
+.subckt ifbpf vdd vss inp inn outp outn vcm ref en range iref lock
 
 * bias and tuning current
 xbias  vdd vss en iref range rng rngb ena vcm vpre ibc1 ibc2 ibc3 ibc4 iba ibs  bias
@@ -26,7 +26,7 @@ xsq    vdd vss m1p m1n ibs mclk                                          squarer
 xpfd   vdd vss ref mclk pfdrst up upb dn dnb                             pfd
 xcp    vdd vss up upb dn dnb icp rng rngb vctl                           chargepump
 xlf    vdd vss vctl rng rngb pre vpre                                    loop_filter
-xctl   vdd vss ena rng ref mclk pfdrst pre kick                          tune_ctrl_cosim
+xctl   vdd vss ena rng ref mclk flo fhi pfdrst pre kick lock             tune_ctrl_cosim
 
 * wire estimates between blocks
 cw_vctl  vctl  vss 10f
@@ -37,6 +37,8 @@ cw_ref   ref   vss 5f
 cw_vcm   vcm   vss 20f
 cw_vng   vng   vss 5f
 cw_kick  kick  vss 5f
+cw_flo   flo   vss 5f
+cw_fhi   fhi   vss 5f
 cw_en    en    vss 10f
 cw_rng   rng   vss 10f
 cw_rngb  rngb  vss 10f

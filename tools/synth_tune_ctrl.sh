@@ -35,5 +35,5 @@ yosys -q -l "$build/yosys.log" -p "
 # SPICE subcircuit
 python3 "$root/tools/verilog_to_spice.py" "$build/tune_ctrl.v" \
     "$cells/spice/sg13g2_stdcell.spice" "$output" \
-    --subckt tune_ctrl --ports vdd,vss,en,rng,ref,mclk,pfdrst,pre,kick \
+    --subckt tune_ctrl --ports vdd,vss,en,rng,ref,mclk,flo,fhi,pfdrst,pre,kick,lock \
     --rename ref_clk=ref --generator tools/synth_tune_ctrl.sh
