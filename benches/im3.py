@@ -20,8 +20,10 @@ WINDOW = 10e-6
 def main():
     env = spice.environment()
     fref = 10.7e6 * (1 + env["range"])
-    itune, history = tuning.trim(env, fref)
+    itune, fmaster, amplitude, history = tuning.trim_master(env, fref)
     print(f"itune_ua = {itune * 1e6:.4f}")
+    print(f"fmaster_mhz = {fmaster / 1e6:.5f}")
+    print(f"master_amp_v = {amplitude:.5f}")
     print(f"trim_runs = {len(history)}")
 
     f1, f2 = fref - SPACING / 2, fref + SPACING / 2

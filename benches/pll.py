@@ -98,7 +98,7 @@ def filter_impedance(env, v_lock, freq):
 def main():
     env = spice.environment()
     fref = 10.7e6 * (1 + env["range"])
-    itune, _ = tuning.trim(env, fref)
+    itune, fmaster, amplitude, _ = tuning.trim_master(env, fref)
     f_low, _ = tuning.master_frequency(env, itune * (1 - STEP), "kvco_low")
     f_high, _ = tuning.master_frequency(env, itune * (1 + STEP), "kvco_high")
     dfdi = (f_high - f_low) / (2 * STEP * itune)
@@ -110,6 +110,8 @@ def main():
     freq, impedance = filter_impedance(env, v_lock, (1e3, 1e9))
     f_c, margin = phase_margin(freq, pll_loop_gain(freq, icp, kvco, impedance, fref))
     print(f"itune_ua = {itune * 1e6:.4f}")
+    print(f"fmaster_mhz = {fmaster / 1e6:.5f}")
+    print(f"master_amp_v = {amplitude:.5f}")
     print(f"vctl_lock = {v_lock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.4f}")
     print(f"icp_ua = {icp * 1e6:.4f}")

@@ -1,17 +1,17 @@
 # ============================================================================
-# tuning.py   Master runs at a forced tuning current, and the trim search
+# tuning.py   Master runs at a forced tuning current, and its trim
 # ============================================================================
-import math
 import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from meas import spice                      # noqa: E402
-from meas.waveform import MeasureError      # noqa: E402
+from meas import spice                          # noqa: E402
+from meas.frequency import counted_frequency    # noqa: E402
+from meas.trim import trim                      # noqa: E402
+from meas.waveform import read_wrdata           # noqa: E402
 
-TRIM_RUNS = 6
-TRIM_TOL = 1e-3
-EXPONENT = 0.4          # master frequency grows about as itune ** 0.4
+SETTLE = 3e-6           # start-up after the kick at 1 us is over
+WINDOW_CYCLES = 21      # counted window, in cycles of a master at half its nominal frequency
 
 
 def header(env):
@@ -20,45 +20,32 @@ def header(env):
         f".include {env['netlist']}",
         ".include ip/ifbpf.spice",
         ".include benches/harness.spice",
+        ".include benches/stimulus.spice",
     ])
 
 
 def stimuli(env, itune, kick=True, tones=None):
     """Supply, enable, range, iref, forced itune, kick and slave input."""
-    fnom = 10.7e6 * (1 + env["range"])
-    t_kick = 1.0e-6
-    kick_high = env["vdd"] if kick else 0.0
-    width = 0.5 / fnom
     lines = [
         f"vsup vdd 0 {env['vdd']}",
-        f"ven enx 0 {env['vdd']}",
-        "ren enx en 100",
-        f"vrange rangex 0 {env['range'] * env['vdd']}",
-        "rrange rangex range 1k",
-        "iiref 0 iref 10u",
-        "riref iref vdd 10meg",
+        "xen en enable_high",
+        "xrange range range_pin",
+        "xiref vdd iref iref_source",
         f"iitune 0 itune {itune:.6e}",
         "ritune itune 0 10meg",
-        f"vkick kickx 0 pwl(0 0 {t_kick} 0 {t_kick + 1e-9} {kick_high} "
-        f"{t_kick + width} {kick_high} {t_kick + width + 1e-9} 0)",
-        "rkick kickx kick 100",
-        "ecm cmx 0 vcm 0 1",
+        "xkick kick kick_pulse tkick=1u" if kick else "rkick kick 0 100",
     ]
     if tones:
         (f1, f2, amplitude) = tones
         lines += [
             f"vtone1 t1 0 sin(0 {amplitude / 2} {f1})",
-            f"vtone2 t2 t1 sin(0 {amplitude / 2} {f2})",
-            "einp inpx cmx t2 0 0.5",
-            "einn innx cmx t2 0 -0.5",
+            f"vtone2 drive t1 sin(0 {amplitude / 2} {f2})",
         ]
     else:
-        lines += ["einp inpx cmx cmx cmx 0", "einn innx cmx cmx cmx 0"]
+        lines += ["vdrive drive 0 0"]
     lines += [
-        "rinp inpx inp 100",
-        "rinn innx inn 100",
-        "cloadp outp 0 50f",
-        "cloadn outn 0 50f",
+        "xin inp inn vcm drive slave_drive",
+        "xout outp outn next_stage",
         "xh vdd 0 inp inn outp outn m1p m1n vcm en range iref itune kick mclk rng rngb harness",
     ]
     return "\n".join(lines)
@@ -67,44 +54,35 @@ def stimuli(env, itune, kick=True, tones=None):
 def master_frequency(env, itune, name):
     """Free-running master frequency (Hz) and amplitude (V peak) at itune."""
     fnom = 10.7e6 * (1 + env["range"])
-    t_end = 3e-6 + 20 / fnom
+    t_end = SETTLE + WINDOW_CYCLES / (0.5 * fnom)
     deck = "\n".join([
         f"{name}: master at itune = {itune:.4e} A",
         header(env),
         stimuli(env, itune),
         ".control",
-        f"tran 0.5n {t_end} 0 1n",
+        "save v(m1p) v(m1n)",
+        f"tran 0.5n {t_end:.6e} 0 1n",
+        "set wr_singlescale",
+        "set wr_vecnames",
         "let vm = v(m1p) - v(m1n)",
-        "meas tran tlast when vm=0 rise=last",
-        f"meas tran tfirst when vm=0 td={t_end - 21 / fnom} rise=1",
-        f"meas tran amp max vm from={t_end - 21 / fnom} to={t_end}",
-        f"let periods = floor((tlast - tfirst) * {fnom} + 0.5)",
-        "let freq = periods / (tlast - tfirst)",
-        'echo "master_hz = $&freq"',
-        'echo "master_amp = $&amp"',
+        f"wrdata {name}.txt vm",
         ".endc",
         ".end",
     ])
-    figures = spice.run(env["dir"], name, deck)
-    if "master_hz" not in figures:
-        raise MeasureError(f"{name}: master frequency not measured")
-    return figures["master_hz"], figures["master_amp"]
+    spice.run(env["dir"], name, deck)
+    data = read_wrdata(os.path.join(env["dir"], f"{name}.txt"), ["time", "vm"])
+    return counted_frequency(data["time"], data["vm"], SETTLE, data["time"][-1],
+                             least=WINDOW_CYCLES - 1)
 
 
-def trim(env, fref, start=10e-6):
-    """Tuning current at which the master runs at fref, by a bounded search."""
-    itune, history = start, []
-    for run in range(TRIM_RUNS):
-        freq, amplitude = master_frequency(env, itune, f"trim{run}")
-        history.append((itune, freq))
-        if abs(freq / fref - 1) < TRIM_TOL:
-            return itune, history
-        if len(history) >= 2 and history[-1][1] != history[-2][1]:
-            (i0, f0), (i1, f1) = history[-2], history[-1]
-            slope = math.log(f1 / f0) / math.log(i1 / i0)
-            if slope <= 0.05:
-                slope = EXPONENT
-        else:
-            slope = EXPONENT
-        itune *= (fref / freq) ** (1 / slope)
-    raise MeasureError(f"trim search missed {fref / 1e6:.3f} MHz after {TRIM_RUNS} runs: {history}")
+def trim_master(env, fref, start=10e-6):
+    """Tuning current at which the master runs at fref, its frequency and amplitude there."""
+    runs = []
+
+    def measure(itune):
+        runs.append(master_frequency(env, itune, f"trim{len(runs)}"))
+        return runs[-1][0]
+
+    itune, history = trim(measure, fref, start)
+    freq, amplitude = runs[-1]
+    return itune, freq, amplitude, history

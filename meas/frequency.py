@@ -50,3 +50,10 @@ def response_centre(freq, response):
     k = falls[0]
     w = imag[k] / (imag[k] - imag[k + 1])
     return freq[k] + w * (freq[k + 1] - freq[k])
+
+
+def offset_pct(master, slave):
+    """Master frequency against the slave centre, signed, in percent."""
+    if not (master > 0 and slave > 0):
+        raise MeasureError(f"offset needs two positive frequencies, got {master} and {slave}")
+    return (master - slave) / slave * 100

@@ -9,7 +9,11 @@ class MeasureError(RuntimeError):
 
 
 def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The first name is the scale and must be real and monotonic. A complex
+    vector comes back as one complex column.
+    """
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -23,14 +27,28 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: unparsed line: {error}") from error
     if len(header) != rows.shape[1]:
         raise MeasureError(f"{path}: {len(header)} names for {rows.shape[1]} columns")
-    columns = {name.lower(): rows[:, index] for index, name in enumerate(header)}
+
+    # ngspice writes a complex vector as two columns, real then imaginary, under one name
+    columns = {}
+    index = 0
+    while index < len(header):
+        key = header[index].lower()
+        if key in columns:
+            raise MeasureError(f"{path}: '{header[index]}' is named more than once")
+        if index + 1 < len(header) and header[index + 1].lower() == key:
+            columns[key] = rows[:, index] + 1j * rows[:, index + 1]
+            index += 2
+        else:
+            columns[key] = rows[:, index]
+            index += 1
+
     out = {}
     for name in names:
         key = name.lower()
         if key not in columns:
             raise MeasureError(f"{path}: no vector '{name}' (has {', '.join(header)})")
         out[name] = columns[key]
-    if np.any(np.diff(out[names[0]]) < 0):
+    if np.iscomplexobj(out[names[0]]) or np.any(np.diff(out[names[0]]) < 0):
         raise MeasureError(f"{path}: '{names[0]}' is not monotonic")
     return out
 

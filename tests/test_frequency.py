@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from meas.frequency import counted_frequency, response_centre
+from meas.frequency import counted_frequency, offset_pct, response_centre
 from meas.trim import trim
 from meas.waveform import MeasureError
 
@@ -73,6 +73,17 @@ def test_response_centre_refuses_a_centre_outside_the_sweep():
     freq = np.linspace(17e6, 27e6, 801)
     with pytest.raises(MeasureError):
         response_centre(freq, bandpass(freq, 30e6))
+
+
+def test_offset_is_signed_against_the_slave():
+    assert offset_pct(19.82e6, 20.08e6) == pytest.approx(-1.2948, abs=1e-4)
+    assert offset_pct(20.08e6, 19.82e6) == pytest.approx(1.3118, abs=1e-4)
+
+
+@pytest.mark.parametrize("master, slave", [(0.0, 20e6), (20e6, 0.0), (float("nan"), 20e6)])
+def test_offset_refuses_a_missing_frequency(master, slave):
+    with pytest.raises(MeasureError):
+        offset_pct(master, slave)
 
 
 # ---------------------------------------------------------------- trim
