@@ -40,9 +40,10 @@ signoff: rebuild
 lock: build/tune_ctrl/tune_ctrl.vvp
 	signoff sim signoff/ifbpf.toml lock --corner $(CORNER) --at range=$(RANGE)
 
-# one block bench outside sign-off: make block DECK=benches/blocks/x.sp CORNER=ss_cold
+# one block bench outside sign-off:
+# make block DECK=benches/blocks/tunectrl.sp CORNER=ss_cold PARAMS="rngv=0 mclk_on=1"
 block:
-	tools/blocksim $(DECK) $(CORNER)
+	tools/blocksim $(DECK) $(CORNER) $(PARAMS)
 
 clean:
 	rm -rf build

@@ -3,12 +3,13 @@ ifbpf lock: whole IP from enable to lock, then the slave's ring-down
 * lock.sp   Whole-IP lock and ring-down bench
 * ============================================================================
 .include ip/ifbpf.spice
+.include benches/stimulus.spice
 
 .param fref   = {10.7e6 * (1 + range)}
 .param tref   = {1 / fref}
 .param ten    = 100n
 .param tstep1 = 8.5u
-.param gap    = {floor(1.75u * fref + 0.5) * tref}
+.param gap    = {floor(0.75u * fref + 0.5) * tref}
 .param tstep2 = {tstep1 + gap}
 .param tend   = {tstep2 + gap}
 .param vstep  = 40m
@@ -16,28 +17,21 @@ ifbpf lock: whole IP from enable to lock, then the slave's ring-down
 
 * supply; enable, range and reference through their source impedances
 vsup   vdd 0 {vdd}
-ven    enx 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
-ren    enx en 1k
-vrange rangex 0 {range * vdd}
-rrange rangex range 1k
+xen    en                 enable_step ten={ten}
+xrange range              range_pin
 vref   refx 0 pulse(0 {vdd} 0 1n 1n {tref / 2 - 1n} {tref})
 rref   refx ref 100
-iiref  0 iref 10u
-riref  iref vdd 10meg
+xiref  vdd iref           iref_source
 
 * input: common mode from vcm, two opposite steps a whole number of periods apart
-ecm    cmx 0 vcm 0 1
 vstp   stp 0 pwl(0 0 {tstep1} 0 {tstep1 + 2n} {vstep} {tstep2} {vstep} {tstep2 + 2n} 0)
-einp   inpx cmx stp 0 0.5
-einn   innx cmx stp 0 -0.5
-rinp   inpx inp 100
-rinn   innx inn 100
+xin    inp inn vcm stp    slave_drive
+xout   outp outn          next_stage
 
-* next IF stage
-cloadp outp 0 50f
-cloadn outn 0 50f
+* lock indicator into a pad buffer
+clock_pin lock 0 20f
 
-xdut vdd 0 inp inn outp outn vcm ref en range iref ifbpf
+xdut vdd 0 inp inn outp outn vcm ref en range iref lock ifbpf
 
 * Kit flip-flops toggling under gear at the default trtol of 7 turn the
 * solution to NaN now and then, and the run stops; trtol=2 has not.
@@ -46,9 +40,10 @@ xdut vdd 0 inp inn outp outn vcm ref en range iref ifbpf
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.mclk) v(xdut.vctl) v(en) v(stp) i(vsup) @n.xdut.xcore.xdiode.nsg13_lv_nmos[ids] @n.xdut.xcgm.xmpo.nsg13_lv_pmos[ids]
+save v(outp) v(outn) v(xdut.m1p) v(xdut.m1n) v(xdut.mclk) v(xdut.vctl) v(en) v(stp) i(vsup) @n.xdut.xcore.xdiode.nsg13_lv_nmos[ids] @n.xdut.xcgm.xmpo.nsg13_lv_pmos[ids]
 tran 0.5n $&tstop 0 1n
 let vout  = v(outp) - v(outn)
+let vm    = v(xdut.m1p) - v(xdut.m1n)
 let mclk  = v(xdut.mclk)
 let vctl  = v(xdut.vctl)
 let step  = v(stp)
@@ -56,6 +51,7 @@ let enable = v(en)
 let idd   = -i(vsup)
 let itune = @n.xdut.xcore.xdiode.nsg13_lv_nmos[ids]
 let icgm  = -@n.xdut.xcgm.xmpo.nsg13_lv_pmos[ids]
-wrdata lock.txt vout mclk vctl step enable idd itune icgm
+wrdata lock.txt vout vm mclk vctl step enable idd itune icgm
+rusage time
 .endc
 .end

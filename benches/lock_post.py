@@ -5,9 +5,10 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
+from meas.frequency import counted_frequency         # noqa: E402
 from meas.lock import lock_time                       # noqa: E402
 from meas.ringdown import fit_ringdown                # noqa: E402
-from meas.spice import refuse_unknowns                # noqa: E402
+from meas.spice import analysis_seconds, refuse_unknowns  # noqa: E402
 from meas.waveform import (MeasureError, crossings, read_wrdata,  # noqa: E402
                            resample, window_mean)
 
@@ -19,11 +20,12 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     fref = 10.7e6 * (1 + int(float(os.environ["SIGNOFF_RANGE"])))
     data = read_wrdata(os.path.join(run, "lock.txt"),
-                       ["time", "vout", "mclk", "vctl", "step", "enable", "idd", "itune", "icgm"])
+                       ["time", "vout", "vm", "mclk", "vctl", "step", "enable", "idd", "itune", "icgm"])
     t = data["time"]
 
     # the sequencer's logic runs in Icarus, which logs any unknown output
-    refuse_unknowns(os.path.join(run, "run.log"))
+    log = os.path.join(run, "run.log")
+    refuse_unknowns(log)
 
     # bench timing from its own stimuli
     t_en = crossings(t, data["enable"], vdd / 2, "rise")
@@ -47,8 +49,11 @@ def main():
     print(f"span_low_pct = {(factor / SPAN[0] - 1) * 100:.3f}")
     print(f"span_high_pct = {(SPAN[1] / factor - 1) * 100:.3f}")
 
-    # supply current while locked, before the steps
+    # supply current and master while locked, before the steps
     print(f"idd_ma = {window_mean(t, data['idd'], t_up - 1e-6, t_up) * 1e3:.5f}")
+    fmaster, amplitude = counted_frequency(t, data["vm"], t_up - 1e-6, t_up)
+    print(f"fmaster_mhz = {fmaster / 1e6:.5f}")
+    print(f"master_amp_mv = {amplitude * 1e3:.3f}")
 
     # ring-down: the difference of the two step records cancels the master's feedthrough
     # both records stop short of the next edge or the end of the run
@@ -63,6 +68,9 @@ def main():
     print(f"f0_mhz = {f0 / 1e6:.5f}")
     print(f"f0_err_pct = {abs(f0 / fref - 1) * 100:.4f}")
     print(f"q = {q:.4f}")
+
+    # cost of the run, one thread
+    print(f"cpu_minutes = {analysis_seconds(log) / 60:.3f}")
 
 
 if __name__ == "__main__":

@@ -3,22 +3,23 @@ ifbpf stability: loop gain of every feedback loop at both span ends
 * stability.sp   Common-mode loops by double injection, amplitude loop by a step
 * ============================================================================
 .include ip/ifbpf.spice
+.include benches/stimulus.spice
 
 .param fnom = {10.7e6 * (1 + range)}
-.param ilo  = 5.5u
-.param ihi  = 19u
 
 vsup   vdd 0 {vdd}
-ven    enx 0 {vdd}
-ren    enx en 100
-vrange rangex 0 {range * vdd}
-rrange rangex range 1k
-iiref  0 iref 10u
-riref  iref vdd 10meg
-iitune 0 itune {ilo}
+xen    en                 enable_high
+xrange range              range_pin
+xiref  vdd iref           iref_source
+iitune 0 itune 10u
 ritune itune 0 10meg
-rkick  kickx kick 100
-vkick  kickx 0 pwl(0 0 0.3u 0 {0.3u + 1n} {vdd} {0.3u + 0.5 / fnom} {vdd} {0.3u + 0.5 / fnom + 1n} 0)
+
+* the corner's own constant-gm current, into the V-to-I's input diodes
+xcgm   vdd 0 en icgm                                                     cgm_bias
+vicgm  icgm icgmd 0
+xdc    icgmd icgmd nm  0 sg13_lv_nmos w=1u l=1u m=40
+xdio   nm    nm    0   0 sg13_lv_nmos w=1u l=2u m=40
+xkick  kick               kick_pulse tkick=0.3u
 
 * amplitude-loop disturbance: a 50 fC differential charge on the running
 * master at tstep moves its amplitude at once; the envelope's recovery is
@@ -27,11 +28,9 @@ vkick  kickx 0 pwl(0 0 0.3u 0 {0.3u + 1n} {vdd} {0.3u + 0.5 / fnom} {vdd} {0.3u 
 ipertp 0 m1p pwl(0 0 {tstep} 0 {tstep + 0.2n} 50u {tstep + 1.2n} 50u {tstep + 1.4n} 0)
 ipertn m1n 0 pwl(0 0 {tstep} 0 {tstep + 0.2n} 50u {tstep + 1.2n} 50u {tstep + 1.4n} 0)
 vmark  mark 0 pwl(0 0 {tstep + 35n} 0 {tstep + 36n} 1)
-ecm    cmx 0 vcm 0 1
-rinp   cmx inp 100
-rinn   cmx inn 100
-cloadp outp 0 50f
-cloadn outn 0 50f
+vquiet quiet 0 0
+xin    inp inn vcm quiet  slave_drive
+xout   outp outn          next_stage
 
 xbias  vdd 0 en iref range rng rngb ena vcm vpre ibc1 ibc2 ibc3 ibc4 iba ibs  bias
 xcore  vdd 0 vcm inp inn outp outn s2p s2n m1p m1n m2p m2n
@@ -56,7 +55,22 @@ itm2 0 cfm2y dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-foreach end 5.5u 19u
+
+* span ends, 0.55 and 1.9 of this corner's constant-gm current
+op
+let icgm = i(vicgm)
+let ilo = 0.55 * icgm
+let ihi = 1.9 * icgm
+let icgm_ua = icgm * 1e6
+let ilo_ua = ilo * 1e6
+let ihi_ua = ihi * 1e6
+echo "icgm_ua = $&icgm_ua"
+echo "itune_low_ua = $&ilo_ua"
+echo "itune_high_ua = $&ihi_ua"
+set ends = ( $&ilo $&ihi )
+
+* the loop runs over plain numbers, because each analysis opens a new plot
+foreach end $ends
   alter iitune dc = $end
   foreach loop s1 s2 m1 m2
     alter @vt{$loop}[acmag] = 1

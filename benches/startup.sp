@@ -4,6 +4,7 @@ ifbpf startup: bias after enable, master from a seeded start without the kick
 * ============================================================================
 .include ip/ifbpf.spice
 .include benches/harness.spice
+.include benches/stimulus.spice
 
 .param fnom   = {10.7e6 * (1 + range)}
 .param seed   = 64u
@@ -14,48 +15,48 @@ ifbpf startup: bias after enable, master from a seeded start without the kick
 * Bias: whole IP from enable with the reference held, so nothing is kicked
 * ---------------------------------------------------------------------------
 vsup   vdd 0 {vdd}
-ven    enx 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
-ren    enx en 1k
-vrange rangex 0 {range * vdd}
-rrange rangex range 1k
+xen    en                 enable_step ten={ten}
+xrange range              range_pin
 rref   ref 0 100
-iiref  0 iref 10u
-riref  iref vdd 10meg
-ecm    cmx 0 vcm 0 1
-rinp   cmx inp 100
-rinn   cmx inn 100
-cloadp outp 0 50f
-cloadn outn 0 50f
-xdut vdd 0 inp inn outp outn vcm ref en range iref ifbpf
+xiref  vdd iref           iref_source
+vquiet quiet 0 0
+xin    inp inn vcm quiet  slave_drive
+xout   outp outn          next_stage
+clock_pin lock 0 20f
+xdut vdd 0 inp inn outp outn vcm ref en range iref lock ifbpf
 
 * ---------------------------------------------------------------------------
-* Masters: forced tuning current at each span end, seeded, no kick
+* Masters: tuning current at each span end of this corner, seeded, no kick
 * ---------------------------------------------------------------------------
 * Both span ends run beside the whole IP in one transient, because the
 * sequencer's d_cosim instance cannot be run a second time in one session.
-.param ilow  = 5.5u
-.param ihigh = 19u
+* For the same reason no operating point can set the span ends, so they
+* follow a constant-gm bias of their own through bench current mirrors.
 vsup2   vdd2 0 {vdd}
-vrange2 range2x 0 {range * vdd}
-rrange2 range2x range2 1k
+xrange2 range2            range_pin
 rkick2  kick2 0 100
 
+* the corner's constant-gm current, into the V-to-I's input diodes
+xcgm2  vdd2 0 vdd2 icgm2                                                  cgm_bias
+vicgm2 icgm2 icgmd2 0
+xdc2   icgmd2 icgmd2 nm2 0 sg13_lv_nmos w=1u l=1u m=40
+xdio2  nm2    nm2    0   0 sg13_lv_nmos w=1u l=2u m=40
+fitl   0 itunel vicgm2 0.55
+ritl   itunel 0 10meg
+fith   0 ituneh vicgm2 1.9
+rith   ituneh 0 10meg
+
 * one master, its own bias and reference, at a forced tuning current
-.subckt forced_master vdd range kick m1p m1n itun=5.5u
-iiref  0 iref 10u
-riref  iref vdd 10meg
-iitune 0 itune {itun}
-ritune itune 0 10meg
-ecm    cmx 0 vcm 0 1
-rinp   cmx inp 100
-rinn   cmx inn 100
-cloadp outp 0 50f
-cloadn outn 0 50f
+.subckt forced_master vdd range kick m1p m1n itune
+xiref  vdd iref           iref_source
+vquiet quiet 0 0
+xin    inp inn vcm quiet  slave_drive
+xout   outp outn          next_stage
 xh vdd 0 inp inn outp outn m1p m1n vcm vdd range iref itune kick mclk rng rngb harness
 .ends forced_master
 
-xml vdd2 range2 kick2 m1pl m1nl forced_master itun={ilow}
-xmh vdd2 range2 kick2 m1ph m1nh forced_master itun={ihigh}
+xml vdd2 range2 kick2 m1pl m1nl itunel forced_master
+xmh vdd2 range2 kick2 m1ph m1nh ituneh forced_master
 
 * seed: 1 fF from each master node to an opposite bench step puts about
 * seed volts across the integrator's 1.3 pF, and loads it by under 0.1%
@@ -71,11 +72,12 @@ cseednh sdn m1nh {cseed}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vcm) v(xdut.vpre) v(xdut.icgm) v(xdut.itune) v(xdut.icp) v(xdut.ibc1) v(xdut.iba) v(xdut.ibs) v(xdut.cfs1) v(xdut.cfs2) v(xdut.cfm1) v(xdut.cfm2) v(xdut.vctl) v(m1pl) v(m1nl) v(m1ph) v(m1nh)
+save v(vcm) v(xdut.vpre) v(xdut.icgm) v(xdut.itune) v(xdut.icp) v(xdut.ibc1) v(xdut.iba) v(xdut.ibs) v(xdut.cfs1) v(xdut.cfs2) v(xdut.cfm1) v(xdut.cfm2) v(xdut.vctl) v(m1pl) v(m1nl) v(m1ph) v(m1nh) i(vicgm2)
 tran 1n 2.5u 0 2n
 let vm = v(m1pl) - v(m1nl)
 wrdata startup_lo.txt vm v(vcm) v(xdut.vpre) v(xdut.icgm) v(xdut.itune) v(xdut.icp) v(xdut.ibc1) v(xdut.iba) v(xdut.ibs) v(xdut.cfs1) v(xdut.cfs2) v(xdut.cfm1) v(xdut.cfm2) v(xdut.vctl)
 let vm = v(m1ph) - v(m1nh)
-wrdata startup_hi.txt vm
+let icgm = i(vicgm2)
+wrdata startup_hi.txt vm icgm
 .endc
 .end

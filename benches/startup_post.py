@@ -7,11 +7,14 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
+from meas.frequency import counted_frequency                  # noqa: E402
 from meas.lock import settle_time                             # noqa: E402
-from meas.waveform import MeasureError, rise_time             # noqa: E402
+from meas.waveform import MeasureError, rise_time, window_mean  # noqa: E402
 
 T_ENABLE = 100e-9
 TOLERANCE = 0.01
+SPAN = {"low": 0.55, "high": 1.9}
+COUNTED = 1.0e-6                 # master frequency counted over the record's last microsecond
 
 
 def read_all(path):
@@ -41,10 +44,17 @@ def main():
     print(f"bias_start_us = {worst * 1e6:.4f}")
     print(f"# slowest bias node: {worst_node}")
 
+    names, rows = read_all(os.path.join(run, "startup_hi.txt"))
+    icgm = window_mean(rows[:, 0], rows[:, names.index("icgm")], rows[-1, 0] - 0.5e-6, rows[-1, 0])
+    print(f"icgm_ua = {icgm * 1e6:.4f}")
+
     for label, path in (("low", "startup_lo.txt"), ("high", "startup_hi.txt")):
         names, rows = read_all(os.path.join(run, path))
         t, vm = rows[:, 0], rows[:, names.index("vm")]
         t_start, amplitude = rise_time(t, vm, 0.9, (t[-1] - 0.5e-6, t[-1]))
+        fmaster, _ = counted_frequency(t, vm, t[-1] - COUNTED, t[-1])
+        print(f"itune_{label}_ua = {SPAN[label] * icgm * 1e6:.4f}")
+        print(f"fmaster_{label}_mhz = {fmaster / 1e6:.4f}")
         print(f"osc_start_us = {t_start * 1e6:.4f}")
         print(f"# span {label} end: master amplitude {amplitude * 1e3:.2f} mV peak")
 

@@ -134,3 +134,112 @@ Each was checked against the design as built.
      - V-to-I slope doubled and Icp halved (5 uA at the span centre at
        21.4 MHz), R and the capacitors kept, so the loop dynamics stay
      - ``benches/blocks/chargepump_match.sp`` at ss_cold; ``pll`` bench
+
+3 Findings of the review of the first whole circuit
+===================================================
+
+The landed netlists and benches of the first whole circuit were reviewed, and
+each finding below was measured on the circuit as landed. Findings fixed by
+the circuit redesign are brought by the issue "Core by construction, and
+corners and mismatch closed on the schematic"; those rows name it as later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - frequencies were read by rounding a period count to the nominal
+       frequency, so a master 30% off read as near nominal; the offset bench
+       printed +9.53% at tt, 21.4 MHz, and the trim search returned about
+       10 uA at every corner where ss_hot needs about 22 uA
+     - high
+     - Frequencies counted from zero crossings and the slave's centre taken
+       from the phase zero (``meas/frequency.py``), the trim search in
+       ``meas/trim.py``; every forced-current bench prints its current and
+       the frequency it counted; stability and startup run at 0.55 and 1.9
+       of the corner's own constant-gm current
+     - ``tests/test_frequency.py`` (masters 0.5, 0.7, 1.3 and 2 times
+       nominal, too few cycles, missing records); ``offset`` bench with no
+       mismatch at every corner; ``itune_ua`` and ``fmaster_mhz`` of the
+       ``im3`` and ``pll`` benches
+   * - RV2
+     - Q came from parasitics: damping half A is a 19 fF capacitor at f0,
+       Gq is 1.5% of G, and Q at fixed currents runs from 7.8 to 12.2
+     - high
+     - later: one unit half cell for every transconductor, Gq by unit count
+     - later: core block bench rows, ``q`` of the ``lock`` bench
+   * - RV3
+     - the master's amplitude was set by offsets, and 6 of 60 offset samples
+       did not oscillate
+     - high
+     - later: set amplitude from a replica of the pair overdrive, detected
+       after gain
+     - later: ``master_amp_mv`` of the ``lock`` bench, ``offset`` mismatch run
+   * - RV4
+     - one tt, 21.4 MHz lock run cost about 44 CPU-minutes, and seven of
+       eight corner and range runs stopped early
+     - high
+     - tune_ctrl's gate netlist in d_cosim with a kit buffer on every bridge,
+       and an enable buffer inside the IP
+     - every ``lock`` run completes; ``cpu_minutes`` of the ``lock`` bench
+   * - RV5
+     - gmc_core was generated, with computed sizes and one comment template
+     - medium
+     - later: hand-written core with the unit half in the same file
+     - later: reading ``ip/gmc_core.spice``
+   * - RV6
+     - the master did not start from the kick at ss_hot, and ran at 0.90 of
+       the reference at release at tt, 10.7 MHz
+     - medium
+     - later: kick and release after bias and tuning current have settled
+     - later: ``lock`` bench at every corner
+   * - RV7
+     - the pair's own loss of 3.7% to 4.5% of G cannot be budgeted by size
+       to hold Q
+     - high
+     - later: net damping spread of at most 1.2% of G, NMOS cascode, longer
+       loads
+     - later: net damping of the core block bench at every corner and span
+       end
+   * - RV8
+     - a 20 mV to 30 mV amplitude gives a rectified signal below the
+       rectifier's own offset
+     - high
+     - later: detection after a gain of 10 or more
+     - later: amplitude mean and 3 sigma of the ``offset`` mismatch run
+   * - RV9
+     - amplitude pull and mismatch together exceed the offset row
+     - medium
+     - later: threshold offset plus pull under 0.6% at every corner
+     - later: ``lock`` and ``offset`` benches
+   * - RV10
+     - the lock run cost more than its 10 CPU-minute budget, and a unit-cell
+       core adds more
+     - medium
+     - The lock run stops after lock, settling and the ring-down (10 us), and
+       prints its CPU time; the extracted core's cost is measured with the
+       drawn core
+     - ``cpu_minutes`` of the ``lock`` bench, recorded in the README for
+       ss_hot, 10.7 MHz
+   * - RV11
+     - an adc_bridge gave unknown on slow edges, the kit flip-flop model then
+       held x, and the count never completed
+     - medium
+     - in_low equal to in_high on every adc_bridge; the lock bench fails on
+       any unknown that the cosimulated controller logs; the mclk counter is
+       held in reset until the kick
+     - ``lock`` bench at every corner; ``logic_reset`` row of the ``logic``
+       bench
+   * - RV12
+     - the constant-gm current does not track the core, so the lock point
+       lies at the V-to-I ceiling at ss_cold and beyond it at ss_hot
+     - high
+     - later: the reference built from the unit's own devices in weak
+       inversion
+     - later: ``span_low_pct`` and ``span_high_pct`` of the ``lock`` bench at
+       every corner in both ranges

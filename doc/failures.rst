@@ -287,3 +287,18 @@ values. The start-up thus depends on what some node holds in power-down,
 which only leakage sets on silicon. The node is not found yet; the damping
 cell's half A, whose 25 nA tails charge a 6 mm rppd, is the first suspect.
 Open.
+
+F48. With the lock detector's ports added, the first lock and startup runs
+logged "unknown output xx00 at 0" and were voided. d_cosim hands the inputs
+over as unknown until its first step, so pfdrst and pre pass through x for
+zero time while en resolves and the registers are cleared; no level reached
+a bridge. An Icarus bench whose inputs stay unknown for 0.5 ns showed the
+same single line with the old check and none with the new. The check in
+ip/tune_ctrl_cosim.sv now judges the outputs 1 ps after each change, so an
+unknown that lasts is still caught.
+
+F49. The first self-checking logic bench found that a change of range
+restarted the sequence two ref edges late (kick at edge 14 or 8, timeout at
+66), on the RTL and the gate netlist alike. The restart branch loaded the
+reference counter with 0, while the reset path loads 2 for the two edges the
+range synchroniser takes. It now loads 2 as well.

@@ -69,3 +69,21 @@ def refuse_unknowns(path, marker="unknown output"):
         raise MeasureError(f"cannot read {path}: {error}") from error
     if hits:
         raise MeasureError(f"{path}: {len(hits)} lines report an unknown, first: {hits[0]}")
+
+
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+
+
+def analysis_seconds(path):
+    """CPU seconds of the analyses that ngspice's 'rusage time' wrote to a log."""
+    try:
+        with open(path) as handle:
+            found = ANALYSIS_TIME.findall(handle.read())
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} analysis-time lines, one expected")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise MeasureError(f"{path}: analysis time '{found[0]}' is not a number") from error

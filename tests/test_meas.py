@@ -9,7 +9,7 @@ from meas.lock import lock_time
 from meas.overshoot import margin_from_damping, step_margin
 from meas.ringdown import fit_ringdown
 from meas.twotone import im3_dbc
-from meas.spice import refuse_unknowns
+from meas.spice import analysis_seconds, refuse_unknowns
 from meas.waveform import MeasureError, crossings, read_wrdata, window_mean
 
 
@@ -42,6 +42,38 @@ def test_wrdata_refuses_garbled_files(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         read_wrdata(path, ["time", "v(a)"])
+
+
+# an excerpt of ngspice 45's wrdata after ac, RC low-pass at its corner (1.0009 MHz)
+NGSPICE_AC = """ frequency       h               h               v(b)            v(b)           
+ 1.00000000e+05  9.90118088e-01 -9.89154172e-02  9.90118088e-01 -9.89154172e-02 
+ 1.00000000e+06  5.00487005e-01 -4.99999763e-01  5.00487005e-01 -4.99999763e-01 
+"""
+
+
+def test_wrdata_pairs_complex_columns(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(NGSPICE_AC)
+    data = read_wrdata(path, ["frequency", "h"])
+    assert list(data["frequency"]) == [1e5, 1e6]
+    assert data["h"][1] == pytest.approx(0.500487005 - 0.499999763j, abs=1e-9)
+    assert np.angle(data["h"][0]) == pytest.approx(-np.arctan(0.1 / 1.0009), abs=1e-4)
+
+    path.write_text("frequency h h x\n1 2 -3 4\n2 5 6 7\n")
+    data = read_wrdata(path, ["frequency", "h", "x"])
+    assert list(data["h"]) == [2 - 3j, 5 + 6j]
+    assert list(data["x"]) == [4, 7]
+
+
+@pytest.mark.parametrize("text", ["frequency h x h\n1 2 3 4\n",
+                                  "frequency h h h\n1 2 3 4\n",
+                                  "frequency h h\n1 2\n",
+                                  "f f h\n1 0 2\n2 0 3\n"])
+def test_wrdata_refuses_garbled_complex_files(tmp_path, text):
+    path = tmp_path / "ac.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["frequency" if text.startswith("frequency") else "f", "h"])
 
 
 def test_wrdata_refuses_missing_file_and_vector(tmp_path):
@@ -84,6 +116,24 @@ def test_refuse_unknowns_reads_the_log(tmp_path):
         refuse_unknowns(dirty)
     with pytest.raises(MeasureError):
         refuse_unknowns(tmp_path / "none.log")
+
+
+def test_analysis_seconds_reads_one_line(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 100\nTotal analysis time (seconds) = 612.5\n"
+                   "Total elapsed time (seconds) = 640.1 \n")
+    assert analysis_seconds(log) == 612.5
+    log.write_text("Total elapsed time (seconds) = 640.1 \n")
+    with pytest.raises(MeasureError, match="0 analysis-time"):
+        analysis_seconds(log)
+    log.write_text("Total analysis time (seconds) = 1.0\nTotal analysis time (seconds) = 2.0\n")
+    with pytest.raises(MeasureError, match="2 analysis-time"):
+        analysis_seconds(log)
+    log.write_text("Total analysis time (seconds) = 1.2.3\n")
+    with pytest.raises(MeasureError):
+        analysis_seconds(log)
+    with pytest.raises(MeasureError):
+        analysis_seconds(tmp_path / "none.log")
 
 
 # ---------------------------------------------------------------- ring-down

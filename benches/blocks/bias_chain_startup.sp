@@ -1,7 +1,10 @@
 bias_chain_startup: bias, cgm_bias, v2i and loop filter settling after en
+* ============================================================================
+* bias_chain_startup.sp   Bias chain settling after enable
+* ============================================================================
 .param tstop=3u
 .include header.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ip/bias.spice
 .include ip/cgm_bias.spice
 .include ip/v2i.spice

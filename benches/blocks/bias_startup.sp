@@ -1,6 +1,9 @@
 bias outputs, vcm, vpre and f at vpre after en, with cgm_bias and v2i
+* ============================================================================
+* bias_startup.sp   Bias block outputs after enable
+* ============================================================================
 .include header.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ip/bias.spice
 .include ip/cgm_bias.spice
 .include ip/v2i.spice

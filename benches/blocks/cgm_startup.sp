@@ -1,4 +1,7 @@
 cgm_bias start-up after en, icgm and supply current
+* ============================================================================
+* cgm_startup.sp   Constant-gm bias start-up
+* ============================================================================
 .include header.sp
 .include ip/cgm_bias.spice
 

@@ -1,4 +1,7 @@
 chargepump_match: up and down current over the output window
+* ============================================================================
+* chargepump_match.sp   Charge-pump up and down current match
+* ============================================================================
 .include header.sp
 .include ip/chargepump.spice
 

@@ -1,4 +1,7 @@
 chargepump_startup: internal bias settling after icp appears, pump idle
+* ============================================================================
+* chargepump_startup.sp   Charge-pump bias settling
+* ============================================================================
 .param rng=1 icp=10u
 .include header.sp
 .include ip/chargepump.spice

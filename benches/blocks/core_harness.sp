@@ -4,7 +4,7 @@ core_harness master and slave with the real bias block, itune forced
 * ============================================================================
 .param range=1 itn=10u ten=0 tkick=1u tstep=3u dstep=0.5u tstop=5u
 .include header.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ip/bias.spice
 .include ip/gmc_core.spice
 .include ip/cmfb_amp.spice

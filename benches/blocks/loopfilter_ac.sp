@@ -1,4 +1,7 @@
 loopfilter_ac: loop filter impedance in both ranges
+* ============================================================================
+* loopfilter_ac.sp   Loop-filter impedance in both ranges
+* ============================================================================
 .include header.sp
 .include ip/loop_filter.spice
 

@@ -1,4 +1,7 @@
 loopfilter_pre: precharge settling and hold leakage
+* ============================================================================
+* loopfilter_pre.sp   Loop-filter precharge and hold
+* ============================================================================
 .include header.sp
 .include ip/loop_filter.spice
 

@@ -1,6 +1,9 @@
 pfd_phase: phase steps both ways, dead zone and reset
+* ============================================================================
+* pfd_phase.sp   PFD phase steps, dead zone and reset
+* ============================================================================
 .include header.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ip/pfd.spice
 .include ip/chargepump.spice
 .include ip/loop_filter.spice

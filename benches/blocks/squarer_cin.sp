@@ -1,6 +1,9 @@
 squarer_cin: input capacitance per side, differential and common mode
+* ============================================================================
+* squarer_cin.sp   Squarer input capacitance
+* ============================================================================
 .include header.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ip/squarer.spice
 
 * ============================================================================

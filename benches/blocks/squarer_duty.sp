@@ -1,6 +1,9 @@
 squarer_duty: duty cycle and edges of mclk from the master sine
+* ============================================================================
+* squarer_duty.sp   Squarer duty cycle and edges
+* ============================================================================
 .include header.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ip/squarer.spice
 .include ip/pfd.spice
 

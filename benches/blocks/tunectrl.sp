@@ -1,13 +1,21 @@
-tune_ctrl start-up at 21.4 MHz, release after 8 mclk edges
+tune_ctrl at transistor level: start-up, release after 8 mclk edges or timeout
+* ============================================================================
+* tunectrl.sp   Sequencer start-up, release and timeout
+* ============================================================================
+* Run as tools/blocksim benches/blocks/tunectrl.sp CORNER rngv=R mclk_on=M,
+* with rngv 1 or 0 for the range and mclk_on 0 for the timeout case. Both
+* have no default, so a run that names neither stops at the first use.
 .include header.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ip/tune_ctrl.spice
 
 * ============================================================================
 * Run settings
 * ============================================================================
-.param rngv=1 fref=21.4e6 mclk_on=1 tstop=1.6u
+.param fref={10.7e6*(1+rngv)}
+.param tstop={mclk_on ? (rngv ? 1.6u : 2.1u) : 3.3u}
 .param tref={1/fref} ten=180n tmclk=1.0u pmclk={1/fref}
+
 * ============================================================================
 * Supply and stimuli, 1 ns edges through 100 ohm
 * ============================================================================
@@ -26,13 +34,19 @@ crg    rng   vss   5f                                               $ wire estim
 cref   ref   vss   5f                                               $ wire estimate
 cmc    mclk  vss   5f                                               $ wire estimate
 
+* V-to-I flags held low through their inverter outputs
+vflag  flags 0     0
+rflo   flags flo   1k
+rfhi   flags fhi   1k
+
 * ============================================================================
 * Device under test, loaded as in the IP
 * ============================================================================
-xdut   vdd   vss   en    rng   ref   mclk  pfdrst pre  kick  tune_ctrl
+xdut   vdd   vss   en    rng   ref   mclk  flo   fhi   pfdrst pre  kick  lock  tune_ctrl
 cpfd   pfdrst vss  10f                                              $ wire estimate and PFD reset pins
 cpre   pre   vss   10f                                              $ wire estimate and loop-filter switches
 ckick  kick  vss   5f                                               $ wire estimate and kick switch gate
+cwlock lock  vss   5f                                               $ wire estimate to the pad buffer
 
 * gear integration stalls on the flip-flop nodes here, trapezoidal does not
 .option reltol=1e-3

@@ -1,4 +1,7 @@
 v2i factor against vctl, output matching and flags
+* ============================================================================
+* v2i_dc.sp      V-to-I factor, matching and flags
+* ============================================================================
 .include header.sp
 .include ip/cgm_bias.spice
 .include ip/v2i.spice

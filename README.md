@@ -24,10 +24,29 @@ rectifier inputs and kick switch, so every integrator node is loaded alike.
    cmfb_amp x4 (source-follower sense)     amp_loop: master amplitude -> negative-g tail
    squarer: master -> mclk                 ref -> pfd <- mclk -> chargepump -> loop_filter -> vctl
    cgm_bias (rppd as the degeneration) -> v2i (0.55 to 1.9 of icgm, from vctl) -> itune, icp
-   bias (en and range buffers, iref, vcm)  tune_ctrl: ena, range, ref, mclk -> pfdrst, pre, kick
+   bias (en and range buffers, iref, vcm)  tune_ctrl: ena, range, ref, mclk, flo, fhi -> pfdrst, pre, kick, lock
 ```
 
-## 1 Results
+## 1 Pins
+
+The top cell `ifbpf` has the following pins.
+
+| Pin        | Direction | Function |
+|------------|-----------|----------|
+| vdd, vss   | supply    | 1.08 V to 1.32 V |
+| inp, inn   | input     | filter input, DC-coupled, common mode at vcm |
+| outp, outn | output    | bandpass output, specified for a 50 fF load on each side (next IF stage) |
+| vcm        | output    | common-mode reference for the driving stage, high impedance |
+| ref        | input     | CMOS reference clock at the selected centre frequency |
+| en         | input     | enable, high to run; low draws below 1 uA |
+| range      | input     | 1 selects 21.4 MHz, 0 selects 10.7 MHz |
+| iref       | input     | 10 uA reference current, sunk to vss |
+| lock       | output    | CMOS lock indicator, high after one window of 256 ref cycles within one mclk count of 256 with neither V-to-I rail flag set |
+
+A change of `range` while enabled restarts the start-up sequence, and the
+reference must change with it.
+
+## 2 Results
 
 This is the first whole circuit: every analog block is transistors on the
 schematic, with estimated wire loads, and no block is drawn yet. The whole-IP
@@ -81,10 +100,11 @@ With tune_ctrl at transistor level the tt, 10.7 MHz run took 37 CPU-minutes
 and the tt, 21.4 MHz run 60 (doc/failures.rst, F45). The full sign-off run
 took 63.5 minutes of wall time on 8 cores (403 CPU-minutes).
 
-## 2 Use
+## 3 Use
 
-The project needs the sign-off command `signoff`, with ngspice 45, Yosys and
-Icarus Verilog, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last
+The project needs the sign-off command `signoff`, with ngspice 45, Yosys,
+Icarus Verilog, OpenROAD with the kit's OpenROAD-flow-scripts platform under
+`$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last
 line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
 
@@ -102,17 +122,20 @@ every configuration in `signoff/`) with
 `make block DECK=benches/blocks/chargepump_match.sp CORNER=ss_cold` runs one
 block bench outside sign-off.
 
-## 3 Files
+## 4 Files
 
 The following table lists where the parts of the IP are.
 
 | Path | Contents |
 |------|----------|
 | `ip/` | one SPICE subcircuit a block, and the top level `ifbpf.spice` |
-| `rtl/tune_ctrl.sv` | start-up sequencer, synthesised into `ip/tune_ctrl.spice` (kit cells) and `ip/tune_ctrl.v` (gate netlist) |
+| `rtl/tune_ctrl.sv` | start-up sequencer and lock detector, synthesised into `ip/tune_ctrl.spice` (kit cells) and `ip/tune_ctrl.v` (gate netlist) by `tools/synth_tune_ctrl.sh` |
 | `ip/tune_ctrl_cosim.*` | the gate netlist in ngspice's d_cosim, with a kit buffer on every bridge; the whole-IP benches use it |
-| `benches/` | sign-off benches (`lock`, `im3`, `offset`, `stability`, `pll`, `startup`) |
+| `benches/` | sign-off benches (`lock`, `im3`, `offset`, `stability`, `pll`, `startup`, `logic`), the harness and the shared stimuli (`stimulus.spice`) |
+| `benches/logic/` | Icarus testbenches of tune_ctrl around a behavioural model of the master and its loop |
 | `benches/blocks/` | block benches, run with `tools/blocksim` |
+| `flow/` | place and route of tune_ctrl over the kit's OpenROAD flow, timed at the slow and fast corners (`flow` bench) |
 | `meas/` | measurement scripts of the benches, tested in `tests/` |
+| `tests/faults/` | planted faults, each a deliberate test bug that the sign-off applies to a copy |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review findings and the design failure log |
