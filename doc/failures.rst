@@ -302,3 +302,13 @@ restarted the sequence two ref edges late (kick at edge 14 or 8, timeout at
 66), on the RTL and the gate netlist alike. The restart branch loaded the
 reference counter with 0, while the reset path loads 2 for the two edges the
 range synchroniser takes. It now loads 2 as well.
+
+F50. With the lock detector's flip-flops added, the transistor-level timeout
+case of the tune_ctrl block bench (21.4 MHz, mclk held still) stopped with
+"timestep too small" at node en under trapezoidal integration at reltol
+1e-3, at 1.46 us; with gear at 0.18 us, with rshunt 1e10 at 1.04 us, and
+with en driven by a kit buffer or loaded with 20 fF at 0.48 us. With the
+sign-off's options (gear, reltol 1e-4, rshunt 1e10, gmin 1e-11) and trtol 2
+the case runs to its end and releases at ref edge 64 (2.96 us after
+enable), and the 21.4 MHz start-up case gives the same kick and release
+edges as before (12 and 28). The deck now uses those options.

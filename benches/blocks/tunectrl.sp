@@ -48,8 +48,10 @@ cpre   pre   vss   10f                                              $ wire estim
 ckick  kick  vss   5f                                               $ wire estimate and kick switch gate
 cwlock lock  vss   5f                                               $ wire estimate to the pad buffer
 
-* gear integration stalls on the flip-flop nodes here, trapezoidal does not
-.option reltol=1e-3
+* With trapezoidal integration at reltol 1e-3 the timeout case stops with
+* "timestep too small" at node en, at a different time with each option set
+* tried, so the deck runs the sign-off's options with trtol 2 instead.
+.option method=gear reltol=1e-4 itl1=2000 itl6=500 rshunt=1e10 gmin=1e-11 trtol=2
 .tran 0.2n {tstop}
 .control
 save en ref mclk pfdrst pre kick i(vdd) vdd
