@@ -9,7 +9,9 @@ ifbpf lock: whole IP from enable to lock, then the slave's ring-down
 .param tref   = {1 / fref}
 .param ten    = 100n
 .param tstep1 = 8.5u
-.param gap    = {floor(0.75u * fref + 0.5) * tref}
+* 16 ref periods are five ring time constants at Q = 10 in either range, so
+* the first ring has died out before the second step
+.param gap    = {16 * tref}
 .param tstep2 = {tstep1 + gap}
 .param tend   = {tstep2 + gap}
 .param vstep  = 40m

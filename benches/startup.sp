@@ -69,6 +69,11 @@ cseednl sdn m1nl {cseed}
 cseedph sdp m1ph {cseed}
 cseednh sdn m1nh {cseed}
 
+* At ff_cold the first Newton iteration of the operating point from zero
+* fails, and gmin and source stepping after it do too; starting with
+* dynamic gmin stepping converges.
+.option noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -310,5 +310,25 @@ case of the tune_ctrl block bench (21.4 MHz, mclk held still) stopped with
 with en driven by a kit buffer or loaded with 20 fF at 0.48 us. With the
 sign-off's options (gear, reltol 1e-4, rshunt 1e10, gmin 1e-11) and trtol 2
 the case runs to its end and releases at ref edge 64 (2.96 us after
-enable), and the 21.4 MHz start-up case gives the same kick and release
-edges as before (12 and 28). The deck now uses those options.
+enable), and the start-up cases give the same kick and release edges as
+under trapezoidal integration (12 and 28 at 21.4 MHz, 6 and 19 at
+10.7 MHz). The deck now uses those options.
+
+F51. The lock run cut to 10 us spaced its two input steps 0.75 us apart in
+both ranges. At 10.7 MHz that is 2.5 ring time constants, so the second
+record still held 8% of the first ring, and the fit to the difference read
+the tt centre at 10.490 MHz (1.96% low) while the single record read
+10.782 MHz (0.77% high). The same run also moved the ff_cold, 10.7 MHz lock
+time from 9.13 us to 7.77 us, because the tuning current there still creeps
+within its 1% band and its final value is the mean of the record's last
+microsecond. The steps are now 16 reference periods apart (five time
+constants in either range), which makes the 10.7 MHz record 11.5 us long.
+
+F52. With the span-end masters fed from a constant-gm bias of their own, the
+startup bench's operating point failed at ff_cold in both ranges (gmin and
+source stepping both failed, "timestep too small" at the initial time
+point). The whole IP alone and the two masters alone each converged, and so
+did the pair with the masters' supply ramped from zero, but ideal tuning
+currents in place of the mirrors failed as before. With `.option noopiter`
+the run starts with dynamic gmin stepping, which converges; the circuit is
+unchanged.
