@@ -318,17 +318,29 @@ F51. The lock run cut to 10 us spaced its two input steps 0.75 us apart in
 both ranges. At 10.7 MHz that is 2.5 ring time constants, so the second
 record still held 8% of the first ring, and the fit to the difference read
 the tt centre at 10.490 MHz (1.96% low) while the single record read
-10.782 MHz (0.77% high). The same run also moved the ff_cold, 10.7 MHz lock
-time from 9.13 us to 7.77 us, because the tuning current there still creeps
-within its 1% band and its final value is the mean of the record's last
-microsecond. The steps are now 16 reference periods apart (five time
-constants in either range), which makes the 10.7 MHz record 11.5 us long.
+10.782 MHz (0.77% high). The steps are now 16 reference periods apart (five
+time constants in either range), which makes the 10.7 MHz record 11.5 us long.
+At ff_cold, 10.7 MHz the tuning current still rings slowly at the end of the
+record (5.88 uA at 7 us, 5.70 uA at 9.5 us, 5.74 uA over the last
+microsecond; the tuning-loop margin there is 43 deg), so the lock time read
+against a 1% band round the last microsecond's mean moves with the record's
+end: 9.13 us with the 12 us record of d56d5b3, 7.77 us with 10 us and
+7.48 us with 11.5 us. That figure is not a settled lock time until the loop
+margin is met. Open.
 
 F52. With the span-end masters fed from a constant-gm bias of their own, the
 startup bench's operating point failed at ff_cold in both ranges (gmin and
 source stepping both failed, "timestep too small" at the initial time
 point). The whole IP alone and the two masters alone each converged, and so
-did the pair with the masters' supply ramped from zero, but ideal tuning
-currents in place of the mirrors failed as before. With `.option noopiter`
+did the pair with the masters' supply ramped from zero; with ideal tuning
+currents in place of the mirrors its dynamic gmin stepping failed as well. With `.option noopiter`
 the run starts with dynamic gmin stepping, which converges; the circuit is
 unchanged.
+
+F53. In the full run of 6a9896f the startup bench's post script failed at
+ss_cold, 10.7 MHz after printing the bias settling (1.79 us): the master at
+the low span end runs at about 5.2 MHz and gave 7 whole cycles in the 1.5 us
+window it counts, where 8 are needed, so that run gives no start-up time.
+The count is only a printed check of the span end, and a 2 us window gives
+10 cycles (0.88 us and 0.86 us to 90% amplitude, read from the same record
+outside sign-off). Open: the window is widened with the next full run.

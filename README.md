@@ -50,55 +50,95 @@ reference must change with it.
 
 This is the first whole circuit: every analog block is transistors on the
 schematic, with estimated wire loads, and no block is drawn yet. The whole-IP
-benches run the sequencer's gate netlist in ngspice's d_cosim (Icarus), with
+benches run the controller's gate netlist in ngspice's d_cosim (Icarus), with
 a kit buffer on every bridge; the PFD stays at transistor level, and tune_ctrl
-at transistor level keeps its own block benches. The figures below come from
-one full sign-off run (`.ci/run` in a clean clone with an empty HOME, commit
-d56d5b3, all four corners, both ranges). All are from the schematic.
-`signoff/pending` lists each row that is not met yet, with its reason.
+at transistor level keeps its own block bench. Unless a figure says
+otherwise, it comes from one full sign-off run (`.ci/run` in a clean clone
+with an empty HOME, commit 6a9896f, all four corners, both ranges), and all
+figures are from the schematic. The run ended SIGNOFF OPEN, and
+`signoff/pending` lists each row that is not met, with its reason.
 
 The following table lists the main figures at the typical corner.
 
-| Figure | 21.4 MHz | 10.7 MHz | Limit | Run |
-|--------|----------|----------|-------|-----|
-| Lock time from enable | 3.03 us | 4.11 us | 8 us | `lock`, tt |
-| Slave centre frequency after lock | 21.577 MHz (0.83% high) | 10.784 MHz (0.78% high) | 2.5% | `lock`, tt |
-| Slave Q after lock | 9.55 | 9.40 | 8.5 to 11.5 | `lock`, tt |
-| Supply current, locked | 0.494 mA | 0.367 mA | 1.2 mA (21.4 MHz) | `lock`, tt |
-| Tuning current at lock | 11.81 uA (1.25 of the constant-gm current) | 11.30 uA (1.20) | 0.55 to 1.9 | `lock`, tt |
-| IM3, two tones 200 kHz apart, 20 mV pp each | -46.3 dBc | -45.1 dBc | -40 dBc | `im3`, tt |
-| Tuning-loop phase margin | 55.3 deg at 923 kHz | 55.2 deg at 464 kHz | 45 deg | `pll`, tt |
-| Common-mode loop phase margins | 64 deg to 110 deg | 51 deg to 73 deg | 45 deg | `stability`, tt |
-| Amplitude loop margin (envelope overshoot), low and high span end | 9.2 deg, 8.9 deg | 17.5 deg, 28.7 deg | 45 deg | `stability`, tt |
-| Master from a 64 uV seed to 90% amplitude, low and high span end | 0.64 us, 0.38 us | 1.31 us, 0.71 us | 2 us | `startup`, tt |
-| Bias settling after enable | 1.06 us | 1.16 us | 1 us | `startup`, tt |
+| Figure | Unit | 21.4 MHz | 10.7 MHz | Limit | Run |
+|--------|------|----------|----------|-------|-----|
+| Lock time from enable | us | 3.03 | 4.11 | 8 at most | `lock`, tt |
+| Slave centre error after lock | % | 0.83 (21.578 MHz) | 0.78 (10.784 MHz) | 2.5 at most | `lock`, tt |
+| Slave Q after lock | | 9.55 | 9.41 | 8.5 to 11.5 | `lock`, tt |
+| Supply current, locked | mA | 0.494 | 0.367 | 1.2 at most (21.4 MHz) | `lock`, tt |
+| Tuning current at lock | uA | 11.81 (1.25 of the constant-gm current) | 11.30 (1.20) | 0.55 to 1.9 of it | `lock`, tt |
+| Master amplitude at lock, peak differential | mV | 39.9 | 38.3 | | `lock`, tt |
+| IM3, two tones 200 kHz apart, 20 mV pp each | dBc | -42.8 | -43.1 | -40 at most | `im3`, tt |
+| Tuning-loop phase margin | deg | 55.3 at 914 kHz | 55.2 at 463 kHz | 45 at least | `pll`, tt |
+| Common-mode loop phase margins | deg | 63.8 to 107.2 | 51.1 to 72.2 | 45 at least | `stability`, tt |
+| Amplitude loop margin, low and high span end | deg | 8.8, 8.5 | 16.6, 19.2 | 45 at least | `stability`, tt |
+| Master from a 64 uV seed to 90% amplitude, low and high span end | us | 0.66, 0.39 | 1.35, 0.73 | 2 at most | `startup`, tt |
+| Bias settling after enable | us | 1.06 | 1.16 | 1 at most | `startup`, tt |
+| Master-to-slave offset, nominal circuit | % | -0.91 | -0.59 | -3 to 3 (3 sigma) | `offset`, tt, no mismatch |
+| CPU time of the lock run, one thread | min | 21.7 | 12.3 | 10 | `lock`, tt |
 
-Every lock run now runs to its end. At ff_cold the IP locks in both ranges
-(centre 1.26% and 0.94% high, Q 11.74 and 11.36, lock in 6.82 us and
-9.13 us). At ss_hot and ss_cold it does not lock: the tuning current stops at
-the V-to-I ceiling, 2.02 of the constant-gm current, with the master at
-20.19 MHz and 10.33 MHz (ss_hot) and 21.17 MHz and 10.67 MHz (ss_cold), because
-the constant-gm current does not track the core. The tt lock points sit 127%
-and 117% above the span floor and 52% and 59% below the ceiling, the ff_cold
-ones 21% and 17% above the floor.
+The frequencies are counted from zero crossings and the slave's centre is
+taken where the phase of its response passes through zero (`meas/frequency.py`).
+The forced-current benches run at 0.55 and 1.9 of each corner's own
+constant-gm current, and the `im3` and `pll` benches at the current that the
+trim search finds for the reference, each printed with the frequency counted
+there (11.90 uA and 21.405 MHz at tt, 21.4 MHz). The nominal offsets come from
+`signoff sim signoff/ifbpf.toml offset --corner tt --at range=R --samples 0`
+on the same benches; the 30-sample mismatch run has a dead master in 5
+samples in each range, so the row is not measured, and the 25 live samples
+give -1.09% (sigma 0.42%) at 21.4 MHz and -0.81% (sigma 0.54%) at 10.7 MHz.
 
-The trim search of the `im3` and `pll` benches and the `offset` bench still
-read the master's frequency by rounding a count of periods to the nominal
-frequency, which reads a master 30% off as nearly on frequency. Their figures
-away from tt are therefore not a measurement of the circuit: the trim search
-returns 9.6 uA to 10.9 uA at every corner, although the lock runs need more
-than 19 uA at ss_hot. In this run IM3 ranges from -67.2 dBc to -38.3 dBc
-(ss_cold, 10.7 MHz), the tuning-loop margin from 31.1 deg to 56.8 deg, the
-charge pump's up and down currents agree within -0.87% to +1.50%, and the
-offset bench reads +4.4% (sigma 0.58%) at 10.7 MHz and +8.4% (sigma 2.1%) at
-21.4 MHz, with a dead master in 5 of 30 samples in each range.
+The following table lists the lock run at every corner. Every run reached the
+end of its record with no unknown at a bridge. A run that does not lock has
+its tuning current and master frequency read at the end of the record.
 
-A lock run takes 24.0 CPU-minutes at tt, 21.4 MHz, 12.7 at tt, 10.7 MHz and
-9.9 at ss_hot, 10.7 MHz (user time of one thread, `signoff sim
-signoff/ifbpf.toml lock --corner C --at range=R -j 1` on the same netlist).
-With tune_ctrl at transistor level the tt, 10.7 MHz run took 37 CPU-minutes
-and the tt, 21.4 MHz run 60 (doc/failures.rst, F45). The full sign-off run
-took 63.5 minutes of wall time on 8 cores (403 CPU-minutes).
+| Corner | Range | Locked | Tuning current | Of the constant-gm current | Lock time | Centre error | Q | Master amplitude | CPU time |
+|--------|-------|--------|----------------|-----------------------------|-----------|--------------|---|------------------|----------|
+| tt | 21.4 MHz | yes | 11.81 uA | 1.25 | 3.03 us | 0.83% | 9.55 | 39.9 mV | 21.7 min |
+| tt | 10.7 MHz | yes | 11.30 uA | 1.20 | 4.11 us | 0.78% | 9.41 | 38.3 mV | 12.3 min |
+| ff_cold | 21.4 MHz | yes | 5.95 uA | 0.67 | 6.82 us | 1.30% | 11.75 | 33.9 mV | 24.8 min |
+| ff_cold | 10.7 MHz | yes | 5.74 uA | 0.65 | 7.48 us | 0.91% | 11.39 | 26.4 mV | 15.3 min |
+| ss_cold | 21.4 MHz | no, 21.12 MHz | 11.65 uA | 2.02 (ceiling) | | | | 58.2 mV | 20.0 min |
+| ss_cold | 10.7 MHz | no, 10.64 MHz | 11.40 uA | 1.98 (ceiling) | | | | 41.5 mV | 10.0 min |
+| ss_hot | 21.4 MHz | no, 20.20 MHz | 19.30 uA | 2.02 (ceiling) | | | | 55.5 mV | 17.4 min |
+| ss_hot | 10.7 MHz | no, 10.33 MHz | 19.23 uA | 2.01 (ceiling) | | | | 68.4 mV | 8.3 min |
+
+At ss_hot and ss_cold the lock point lies above the V-to-I ceiling, because
+the constant-gm current does not track the core: the trim search puts it at
+21.1 uA to 22.5 uA at ss_hot and 11.8 uA to 12.2 uA at ss_cold, where the
+converter stops at about 2.02 of 9.55 uA and 5.76 uA. The ff_cold lock
+points sit 17% and 21% above the span floor, and Q there is 11.4 to 11.8. The
+ff_cold, 10.7 MHz lock time is not a settled figure, because the tuning
+current still rings at the end of the record (doc/failures.rst, F51). The
+master amplitude is the peak over the microsecond before the input steps.
+The CPU time is the analysis time that ngspice logs for each run; for the
+runs that do not lock it was read from the run's log, because the bench
+stops before it prints it. The ss_hot, 10.7 MHz run took 8.3 CPU-minutes,
+within the 10 CPU-minute budget, and the tt, 21.4 MHz run 21.7.
+
+IM3 at the counted trim current runs from -54.7 dBc (ss_hot) to -30.1 dBc
+(ff_cold, 21.4 MHz), and the tuning-loop margin from 43.1 deg (ff_cold,
+10.7 MHz) to 55.3 deg; at ss_hot and ss_cold the `pll` bench finds no
+control voltage for the trimmed current. The amplitude loop misses its margin
+at every corner (6.1 deg to 67.8 deg, unstable at two span ends), which the
+next issue's circuit redesign addresses together with the constant-gm
+reference.
+
+The following table lists the controller's figures (`logic` and `flow`
+benches, same run).
+
+| Figure | Value | Limit |
+|--------|-------|-------|
+| Logic bench failures (RTL and gate netlist) | 0 | 0 |
+| Outputs unknown after reset | 0 | 0 |
+| Worst setup slack, slow and fast corners, 5% derate | 19.52 ns | 0 at least |
+| Worst hold slack, slow and fast corners, 5% derate | 0.105 ns | 0 at least |
+| Route violations | 0 | 0 |
+
+The flow's own `make lvs` fails as installed and is not run. The planted
+Gray-encoder fault (`tests/faults/gray_last_bit.patch`) is caught by the logic
+bench. The full sign-off run took 62.4 minutes of wall time on 8 cores
+(418 CPU-minutes).
 
 ## 3 Use
 
@@ -120,7 +160,9 @@ every configuration in `signoff/`) with
 
 `make lock CORNER=ss_hot RANGE=0` picks another corner and range, and
 `make block DECK=benches/blocks/chargepump_match.sp CORNER=ss_cold` runs one
-block bench outside sign-off.
+block bench outside sign-off. A deck with parameters takes them in PARAMS,
+for example `make block DECK=benches/blocks/tunectrl.sp CORNER=tt
+PARAMS="rngv=1 mclk_on=0"` for the sequencer's timeout at 21.4 MHz.
 
 ## 4 Files
 
