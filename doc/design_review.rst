@@ -221,9 +221,9 @@ corners and mismatch closed on the schematic"; those rows name it as later.
      - the lock run cost more than its 10 CPU-minute budget, and a unit-cell
        core adds more
      - medium
-     - The lock run stops after lock, settling and the ring-down (10 us), and
-       prints its CPU time; the extracted core's cost is measured with the
-       drawn core
+     - The lock run stops after lock, settling and the ring-down (10 us at
+       21.4 MHz, 11.5 us at 10.7 MHz), and prints its CPU time; the
+       extracted core's cost is measured with the drawn core
      - ``cpu_minutes`` of the ``lock`` bench, recorded in the README for
        ss_hot, 10.7 MHz
    * - RV11
