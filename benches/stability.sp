@@ -5,7 +5,6 @@ ifbpf stability: loop gain of every feedback loop at both span ends
 .include ip/ifbpf.spice
 .include benches/stimulus.spice
 
-.param fnom = {10.7e6 * (1 + range)}
 
 vsup   vdd 0 {vdd}
 xen    en                 enable_high

@@ -6,7 +6,6 @@ ifbpf startup: bias after enable, master from a seeded start without the kick
 .include benches/harness.spice
 .include benches/stimulus.spice
 
-.param fnom   = {10.7e6 * (1 + range)}
 .param seed   = 64u
 .param ten    = 100n
 .param tbias  = 2u

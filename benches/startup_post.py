@@ -44,12 +44,13 @@ def main():
     print(f"bias_start_us = {worst * 1e6:.4f}")
     print(f"# slowest bias node: {worst_node}")
 
-    names, rows = read_all(os.path.join(run, "startup_hi.txt"))
+    masters = {label: read_all(os.path.join(run, path))
+               for label, path in (("low", "startup_lo.txt"), ("high", "startup_hi.txt"))}
+    names, rows = masters["high"]
     icgm = window_mean(rows[:, 0], rows[:, names.index("icgm")], rows[-1, 0] - 0.5e-6, rows[-1, 0])
     print(f"icgm_ua = {icgm * 1e6:.4f}")
 
-    for label, path in (("low", "startup_lo.txt"), ("high", "startup_hi.txt")):
-        names, rows = read_all(os.path.join(run, path))
+    for label, (names, rows) in masters.items():
         t, vm = rows[:, 0], rows[:, names.index("vm")]
         t_start, amplitude = rise_time(t, vm, 0.9, (t[-1] - 0.5e-6, t[-1]))
         fmaster, _ = counted_frequency(t, vm, t[-1] - COUNTED, t[-1])
