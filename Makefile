@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 RANGE   ?= 1
 
-.PHONY: all test unit signoff lock block rtl rebuild core clean
+.PHONY: all test deps unit signoff lock block rtl rebuild core clean
 
 all: rebuild
 
@@ -24,13 +24,17 @@ ip/tune_ctrl.spice build/ip/tune_ctrl.spice: rtl/tune_ctrl.sv tools/synth_tune_c
 	@mkdir -p $(dir $@)
 	tools/synth_tune_ctrl.sh $@
 
-build/tune_ctrl/tune_ctrl.vvp: ip/tune_ctrl.v ip/tune_ctrl_cosim.sv tools/build_cosim.sh
+build/tune_ctrl/tune_ctrl.vvp: ip/tune_ctrl.v benches/cosim/tune_ctrl_cosim.sv tools/build_cosim.sh
 	tools/build_cosim.sh $@
 
 # unit tests of the measurement scripts, then every configuration
-test: unit signoff
+test: deps unit signoff
 
-unit:
+# Python packages that the benches and tests import
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: rebuild

@@ -44,6 +44,7 @@ def main():
     spice.run(env["dir"], "im3", deck)
     data = read_wrdata(os.path.join(env["dir"], "im3.txt"), ["time", "vout"])
     print(f"im3_dbc = {im3_dbc(data['time'], data['vout'], f1, f2, SETTLE, WINDOW):.3f}")
+    print(f"cpu_minutes = {spice.children_cpu_seconds() / 60:.3f}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ ifbpf lock: whole IP from enable to lock, then the slave's ring-down
 * ============================================================================
 * lock.sp   Whole-IP lock and ring-down bench
 * ============================================================================
-.include ip/ifbpf.spice
+.include benches/ifbpf_cosim.spice
 .include benches/stimulus.spice
 
 .param fref   = {10.7e6 * (1 + range)}
@@ -33,7 +33,7 @@ xout   outp outn          next_stage
 * lock indicator into a pad buffer
 clock_pin lock 0 20f
 
-xdut vdd 0 inp inn outp outn vcm ref en range iref lock ifbpf
+xdut vdd 0 inp inn outp outn vcm ref en range iref lock ifbpf_cosim
 
 * Kit flip-flops toggling under gear at the default trtol of 7 turn the
 * solution to NaN now and then, and the run stops; trtol=2 has not.
@@ -42,18 +42,18 @@ xdut vdd 0 inp inn outp outn vcm ref en range iref lock ifbpf
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.m1p) v(xdut.m1n) v(xdut.mclk) v(xdut.vctl) v(en) v(stp) i(vsup) @n.xdut.xcore.xdiode.nsg13_lv_nmos[ids] @n.xdut.xcgm.xmpo.nsg13_lv_pmos[ids]
+save v(outp) v(outn) v(xdut.xanalog.m1p) v(xdut.xanalog.m1n) v(xdut.xanalog.mclk) v(xdut.xanalog.vctl) v(en) v(stp) i(vsup) @n.xdut.xanalog.xcore.xdiode.nsg13_lv_nmos[ids] @n.xdut.xanalog.xcgm.xmpo.nsg13_lv_pmos[ids]
 tran 0.5n $&tstop 0 1n
 let vout  = v(outp) - v(outn)
-let vm    = v(xdut.m1p) - v(xdut.m1n)
-let mclk  = v(xdut.mclk)
-let vctl  = v(xdut.vctl)
+let vm    = v(xdut.xanalog.m1p) - v(xdut.xanalog.m1n)
+let mclk  = v(xdut.xanalog.mclk)
+let vctl  = v(xdut.xanalog.vctl)
 let step  = v(stp)
 let enable = v(en)
 let idd   = -i(vsup)
-let itune = @n.xdut.xcore.xdiode.nsg13_lv_nmos[ids]
-let icgm  = -@n.xdut.xcgm.xmpo.nsg13_lv_pmos[ids]
+let itune = @n.xdut.xanalog.xcore.xdiode.nsg13_lv_nmos[ids]
+let icgm  = -@n.xdut.xanalog.xcgm.xmpo.nsg13_lv_pmos[ids]
 wrdata lock.txt vout vm mclk vctl step enable idd itune icgm
-rusage time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

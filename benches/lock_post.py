@@ -8,7 +8,7 @@ sys.path.insert(0, os.getcwd())
 from meas.frequency import counted_frequency         # noqa: E402
 from meas.lock import lock_time                       # noqa: E402
 from meas.ringdown import fit_ringdown                # noqa: E402
-from meas.spice import analysis_seconds, refuse_unknowns  # noqa: E402
+from meas.spice import cpu_seconds, refuse_unknowns      # noqa: E402
 from meas.waveform import (MeasureError, crossings, read_wrdata,  # noqa: E402
                            resample, window_mean)
 
@@ -70,7 +70,7 @@ def main():
     print(f"q = {q:.4f}")
 
     # cost of the run, one thread
-    print(f"cpu_minutes = {analysis_seconds(log) / 60:.3f}")
+    print(f"cpu_minutes = {cpu_seconds(log) / 60:.3f}")
 
 
 if __name__ == "__main__":

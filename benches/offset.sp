@@ -2,7 +2,7 @@ ifbpf offset: master free-running against slave centre at a fixed tuning current
 * ============================================================================
 * offset.sp   Master-to-slave frequency offset
 * ============================================================================
-.include ip/ifbpf.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/harness.spice
 .include benches/stimulus.spice
 
@@ -44,5 +44,6 @@ wrdata offset_master.txt vm @iitune[current]
 ac dec 1000 $&flo $&fhi
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 wrdata offset_slave.txt h
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -6,6 +6,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 from meas.frequency import counted_frequency, offset_pct, response_centre  # noqa: E402
+from meas.spice import cpu_seconds                                       # noqa: E402
 from meas.waveform import MeasureError, read_wrdata, window_mean         # noqa: E402
 
 SETTLE = 3e-6           # tsettle in offset.sp
@@ -27,6 +28,7 @@ def main():
     print(f"fslave_hz = {fslave:.1f}")
     print(f"master_amp_v = {amplitude:.5f}")
     print(f"offset_pct = {offset_pct(fmaster, fslave):.4f}")
+    print(f"cpu_minutes = {cpu_seconds(os.path.join(run, 'run.log')) / 60:.3f}")
 
 
 if __name__ == "__main__":

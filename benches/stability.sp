@@ -2,7 +2,7 @@ ifbpf stability: loop gain of every feedback loop at both span ends
 * ============================================================================
 * stability.sp   Common-mode loops by double injection, amplitude loop by a step
 * ============================================================================
-.include ip/ifbpf.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/stimulus.spice
 
 
@@ -92,5 +92,6 @@ foreach end $ends
   let step = v(mark)
   wrdata stab_amp_{$end}.txt vm step
 end
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

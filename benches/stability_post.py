@@ -9,6 +9,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 from meas.loop import middlebrook, phase_margin                # noqa: E402
 from meas.overshoot import step_margin                         # noqa: E402
+from meas.spice import cpu_seconds                             # noqa: E402
 from meas.waveform import MeasureError, half_cycle_peaks, read_wrdata  # noqa: E402
 
 EXPECTED_INJECTIONS = 8          # four common-mode loops at two span ends
@@ -53,6 +54,7 @@ def main():
         print(f"# {label}: envelope overshoot {overshoot * 100:.1f} %")
         print(f"pm_deg = {margin:.3f}")
         print(f"amp_pm_deg = {margin:.3f}")
+    print(f"cpu_minutes = {cpu_seconds(os.path.join(run, 'run.log')) / 60:.3f}")
 
 
 if __name__ == "__main__":

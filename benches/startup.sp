@@ -2,7 +2,7 @@ ifbpf startup: bias after enable, master from a seeded start without the kick
 * ============================================================================
 * startup.sp   Bias and oscillator start-up
 * ============================================================================
-.include ip/ifbpf.spice
+.include benches/ifbpf_cosim.spice
 .include benches/harness.spice
 .include benches/stimulus.spice
 
@@ -22,7 +22,7 @@ vquiet quiet 0 0
 xin    inp inn vcm quiet  slave_drive
 xout   outp outn          next_stage
 clock_pin lock 0 20f
-xdut vdd 0 inp inn outp outn vcm ref en range iref lock ifbpf
+xdut vdd 0 inp inn outp outn vcm ref en range iref lock ifbpf_cosim
 
 * ---------------------------------------------------------------------------
 * Masters: tuning current at each span end of this corner, seeded, no kick
@@ -76,12 +76,13 @@ cseednh sdn m1nh {cseed}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vcm) v(xdut.vpre) v(xdut.icgm) v(xdut.itune) v(xdut.icp) v(xdut.ibc1) v(xdut.iba) v(xdut.ibs) v(xdut.cfs1) v(xdut.cfs2) v(xdut.cfm1) v(xdut.cfm2) v(xdut.vctl) v(m1pl) v(m1nl) v(m1ph) v(m1nh) i(vicgm2)
+save v(vcm) v(xdut.xanalog.vpre) v(xdut.xanalog.icgm) v(xdut.xanalog.itune) v(xdut.xanalog.icp) v(xdut.xanalog.ibc1) v(xdut.xanalog.iba) v(xdut.xanalog.ibs) v(xdut.xanalog.cfs1) v(xdut.xanalog.cfs2) v(xdut.xanalog.cfm1) v(xdut.xanalog.cfm2) v(xdut.xanalog.vctl) v(m1pl) v(m1nl) v(m1ph) v(m1nh) i(vicgm2)
 tran 1n 2.5u 0 2n
 let vm = v(m1pl) - v(m1nl)
-wrdata startup_lo.txt vm v(vcm) v(xdut.vpre) v(xdut.icgm) v(xdut.itune) v(xdut.icp) v(xdut.ibc1) v(xdut.iba) v(xdut.ibs) v(xdut.cfs1) v(xdut.cfs2) v(xdut.cfm1) v(xdut.cfm2) v(xdut.vctl)
+wrdata startup_lo.txt vm v(vcm) v(xdut.xanalog.vpre) v(xdut.xanalog.icgm) v(xdut.xanalog.itune) v(xdut.xanalog.icp) v(xdut.xanalog.ibc1) v(xdut.xanalog.iba) v(xdut.xanalog.ibs) v(xdut.xanalog.cfs1) v(xdut.xanalog.cfs2) v(xdut.xanalog.cfm1) v(xdut.xanalog.cfm2) v(xdut.xanalog.vctl)
 let vm = v(m1ph) - v(m1nh)
 let icgm = i(vicgm2)
 wrdata startup_hi.txt vm icgm
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from meas.frequency import counted_frequency                  # noqa: E402
 from meas.lock import settle_time                             # noqa: E402
+from meas.spice import cpu_seconds                            # noqa: E402
 from meas.waveform import MeasureError, rise_time, window_mean  # noqa: E402
 
 T_ENABLE = 100e-9
@@ -58,6 +59,7 @@ def main():
         print(f"fmaster_{label}_mhz = {fmaster / 1e6:.4f}")
         print(f"osc_start_us = {t_start * 1e6:.4f}")
         print(f"# span {label} end: master amplitude {amplitude * 1e3:.2f} mV peak")
+    print(f"cpu_minutes = {cpu_seconds(os.path.join(run, 'run.log')) / 60:.3f}")
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ def header(env):
     return "\n".join([
         f".include {env['header']}",
         f".include {env['netlist']}",
-        ".include ip/ifbpf.spice",
+        ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         ".include benches/harness.spice",
         ".include benches/stimulus.spice",
     ])

@@ -1,45 +1,13 @@
 * ============================================================================
 * ifbpf.spice   Tuned gm-C IF bandpass filter, top level
 * ============================================================================
-* Included by the benches; the leaves come from signoff's cell list.
+* The leaves (ip/CELL.spice) are included by the user's deck, or by signoff
+* from its cell list.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ip/tune_ctrl_cosim.spice
+.include ip/ifbpf_analog.spice
 
 .subckt ifbpf vdd vss inp inn outp outn vcm ref en range iref lock
-
-* bias and tuning current
-xbias  vdd vss en iref range rng rngb ena vcm vpre ibc1 ibc2 ibc3 ibc4 iba ibs  bias
-xcgm   vdd vss ena icgm                                                  cgm_bias
-xv2i   vdd vss ena vctl icgm itune icp flo fhi                           v2i
-
-* filter and master
-xcore  vdd vss vcm inp inn outp outn s2p s2n m1p m1n m2p m2n
-+      cfs1 cfs2 cfm1 cfm2 itune vng kick rng rngb                       gmc_core
-xcms1  vdd vss outp outn vcm ibc1 cfs1                                   cmfb_amp
-xcms2  vdd vss s2p s2n vcm ibc2 cfs2                                     cmfb_amp
-xcmm1  vdd vss m1p m1n vcm ibc3 cfm1                                     cmfb_amp
-xcmm2  vdd vss m2p m2n vcm ibc4 cfm2                                     cmfb_amp
-xamp   vdd vss m1p m1n iba ena vng itune                                 amp_loop
-
-* tuning loop
-xsq    vdd vss m1p m1n ibs mclk                                          squarer
-xpfd   vdd vss ref mclk pfdrst up upb dn dnb                             pfd
-xcp    vdd vss up upb dn dnb icp rng rngb vctl                           chargepump
-xlf    vdd vss vctl rng rngb pre vpre                                    loop_filter
-xctl   vdd vss ena rng ref mclk flo fhi pfdrst pre kick lock             tune_ctrl_cosim
-
-* wire estimates between blocks
-cw_vctl  vctl  vss 10f
-cw_itune itune vss 15f
-cw_icp   icp   vss 10f
-cw_mclk  mclk  vss 5f
-cw_ref   ref   vss 5f
-cw_vcm   vcm   vss 20f
-cw_vng   vng   vss 5f
-cw_kick  kick  vss 5f
-cw_flo   flo   vss 5f
-cw_fhi   fhi   vss 5f
-cw_en    en    vss 10f
-cw_rng   rng   vss 10f
-cw_rngb  rngb  vss 10f
+xanalog vdd vss inp inn outp outn vcm ref en range iref
++       ena rng mclk flo fhi pfdrst pre kick                             ifbpf_analog
+xctl    vdd vss ena rng ref mclk flo fhi pfdrst pre kick lock            tune_ctrl
 .ends ifbpf

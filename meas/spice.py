@@ -3,6 +3,7 @@
 # ============================================================================
 import os
 import re
+import resource
 import subprocess
 
 from .waveform import MeasureError
@@ -71,19 +72,25 @@ def refuse_unknowns(path, marker="unknown output"):
         raise MeasureError(f"{path}: {len(hits)} lines report an unknown, first: {hits[0]}")
 
 
-ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+CPU_SECONDS = re.compile(r"^cpu_seconds = ([^\s]+)\s*$", re.M)
 
 
-def analysis_seconds(path):
-    """CPU seconds of the analyses that ngspice's 'rusage time' wrote to a log."""
+def cpu_seconds(path):
+    """User and system seconds that benches/cpu_seconds.sh wrote to an ngspice log."""
     try:
         with open(path) as handle:
-            found = ANALYSIS_TIME.findall(handle.read())
+            found = CPU_SECONDS.findall(handle.read())
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
     if len(found) != 1:
-        raise MeasureError(f"{path}: {len(found)} analysis-time lines, one expected")
+        raise MeasureError(f"{path}: {len(found)} cpu_seconds lines, one expected")
     try:
         return float(found[0])
     except ValueError as error:
-        raise MeasureError(f"{path}: analysis time '{found[0]}' is not a number") from error
+        raise MeasureError(f"{path}: cpu_seconds '{found[0]}' is not a number") from error
+
+
+def children_cpu_seconds():
+    """User and system seconds of every ngspice run that this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -9,7 +9,7 @@ from meas.lock import lock_time
 from meas.overshoot import margin_from_damping, step_margin
 from meas.ringdown import fit_ringdown
 from meas.twotone import im3_dbc
-from meas.spice import analysis_seconds, refuse_unknowns
+from meas.spice import children_cpu_seconds, cpu_seconds, refuse_unknowns
 from meas.waveform import MeasureError, crossings, read_wrdata, window_mean
 
 
@@ -118,22 +118,30 @@ def test_refuse_unknowns_reads_the_log(tmp_path):
         refuse_unknowns(tmp_path / "none.log")
 
 
-def test_analysis_seconds_reads_one_line(tmp_path):
+def test_cpu_seconds_reads_one_line(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("No. of Data Rows : 100\nTotal analysis time (seconds) = 612.5\n"
-                   "Total elapsed time (seconds) = 640.1 \n")
-    assert analysis_seconds(log) == 612.5
-    log.write_text("Total elapsed time (seconds) = 640.1 \n")
-    with pytest.raises(MeasureError, match="0 analysis-time"):
-        analysis_seconds(log)
-    log.write_text("Total analysis time (seconds) = 1.0\nTotal analysis time (seconds) = 2.0\n")
-    with pytest.raises(MeasureError, match="2 analysis-time"):
-        analysis_seconds(log)
-    log.write_text("Total analysis time (seconds) = 1.2.3\n")
+    log.write_text(" Reference value :  6.6e-05\ncpu_seconds = 612.50\n"
+                   "Total analysis time (seconds) = 640.1\n")
+    assert cpu_seconds(log) == 612.5
+    log.write_text("Total analysis time (seconds) = 640.1\n")
+    with pytest.raises(MeasureError, match="0 cpu_seconds"):
+        cpu_seconds(log)
+    log.write_text("cpu_seconds = 1.0\ncpu_seconds = 2.0\n")
+    with pytest.raises(MeasureError, match="2 cpu_seconds"):
+        cpu_seconds(log)
+    log.write_text("cpu_seconds = 1.2.3\n")
     with pytest.raises(MeasureError):
-        analysis_seconds(log)
+        cpu_seconds(log)
     with pytest.raises(MeasureError):
-        analysis_seconds(tmp_path / "none.log")
+        cpu_seconds(tmp_path / "none.log")
+
+
+def test_children_cpu_seconds_counts_a_finished_child():
+    import subprocess
+    import sys
+    before = children_cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    assert children_cpu_seconds() - before > 0.05
 
 
 # ---------------------------------------------------------------- ring-down

@@ -16,5 +16,5 @@ mkdir -p "$work" "$(dirname "$output")"
 sed '/ifnone/d' "$kit/sg13g2_stdcell.v" > "$work/sg13g2_stdcell.v"
 
 iverilog -g2012 -s tune_ctrl_cosim -o "$output" \
-    "$root/ip/tune_ctrl_cosim.sv" "$root/ip/tune_ctrl.v" \
+    "$root/benches/cosim/tune_ctrl_cosim.sv" "$root/ip/tune_ctrl.v" \
     "$work/sg13g2_stdcell.v" "$kit/sg13g2_udp.v"
