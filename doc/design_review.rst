@@ -243,3 +243,33 @@ corners and mismatch closed on the schematic"; those rows name it as later.
        inversion
      - later: ``span_low_pct`` and ``span_high_pct`` of the ``lock`` bench at
        every corner in both ranges
+
+4 Findings of the review of the trusted benches
+===============================================
+
+The benches that count frequencies from crossings were reviewed on the landed
+netlists. The finding below is fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV13
+     - ``ip/ifbpf.spice``, the netlist that a user takes, instanced
+       ``tune_ctrl_cosim``, an XSPICE d_cosim that loads an Icarus binary
+       from the build folder, so an LVS or a simulation of ``ifbpf`` ran no
+       controller of kit cells
+     - medium
+     - ``ifbpf`` instances ``ifbpf_analog`` (every block but the controller,
+       ``ip/ifbpf_analog.spice``) and ``tune_ctrl``; the whole-IP benches
+       build their top ``ifbpf_cosim`` from ``ifbpf_analog`` and the d_cosim
+       view, which lives in ``benches/cosim/``
+     - ``tests/test_netlist.py`` (``ifbpf`` resolves to kit devices and
+       cells with matching port counts, holds no XSPICE device, and
+       instances ``tune_ctrl``); ``lock`` and ``startup`` benches on
+       ``ifbpf_cosim``

@@ -103,3 +103,7 @@ echo "run.sh: done in $(( $(date +%s) - start )) s in $work" >&2
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $route_violations"
+
+# CPU time of the script and every tool it waited for
+awk -v hz="$(getconf CLK_TCK)" \
+    '{ printf "cpu_minutes = %.3f\n", ($14 + $15 + $16 + $17) / hz / 60 }' /proc/$$/stat
