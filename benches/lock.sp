@@ -42,11 +42,11 @@ xdut vdd 0 inp inn outp outn vcm ref en range iref lock ifbpf_cosim
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.xanalog.m1p) v(xdut.xanalog.m1n) v(xdut.xanalog.mclk) v(xdut.xanalog.vctl) v(en) v(stp) i(vsup) @n.xdut.xanalog.xcore.xdiode.nsg13_lv_nmos[ids] @n.xdut.xanalog.xcgm.xmpo.nsg13_lv_pmos[ids]
+save v(outp) v(outn) v(xdut.xanalog.m1p) v(xdut.xanalog.m1n) v(xdut.mclk) v(xdut.xanalog.vctl) v(en) v(stp) i(vsup) @n.xdut.xanalog.xcore.xdiode.nsg13_lv_nmos[ids] @n.xdut.xanalog.xcgm.xmpo.nsg13_lv_pmos[ids]
 tran 0.5n $&tstop 0 1n
 let vout  = v(outp) - v(outn)
 let vm    = v(xdut.xanalog.m1p) - v(xdut.xanalog.m1n)
-let mclk  = v(xdut.xanalog.mclk)
+let mclk  = v(xdut.mclk)
 let vctl  = v(xdut.xanalog.vctl)
 let step  = v(stp)
 let enable = v(en)
