@@ -12,8 +12,16 @@ ifbpf offset: master free-running against slave centre at a fixed tuning current
 .param tsettle = 3u
 * 21 cycles of a master at half its nominal frequency after tsettle
 .csparam tstop = {tsettle + 21 / (0.5 * fnom)}
+.csparam tmax  = {range > 0.5 ? 0.886n : 0.956n}
 .csparam flo   = {0.6 * fnom}
 .csparam fhi   = {1.6 * fnom}
+
+* Gear integration reads the master slow by (w h)^2 / 3 at a step h. At tt
+* that lag was 0.40% at 21.4 MHz and 0.12% at 10.7 MHz under the sign-off's
+* reltol=1e-4 and a 1 ns limit, and tmax keeps it there under the looser
+* reltol, so the offset reads as before. noopiter skips a direct operating
+* point that fails after 2000 iterations.
+.option reltol=3e-3 noopiter
 
 vsup   vdd 0 {vdd}
 xen    en                 enable_high
@@ -36,12 +44,12 @@ set wr_singlescale
 set wr_vecnames
 
 * master free-running after the kick, counted by offset_post.py
-tran 0.5n $&tstop 0 1n
+tran 0.5n $&tstop 0 $&tmax
 let vm = v(m1p) - v(m1n)
 wrdata offset_master.txt vm @iitune[current]
 
 * slave response, written complex
-ac dec 1000 $&flo $&fhi
+ac dec 100 $&flo $&fhi
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 wrdata offset_slave.txt h
 shell sh $ROOT/benches/cpu_seconds.sh

@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from meas.frequency import counted_frequency, offset_pct, response_centre  # noqa: E402
+from meas.frequency import counted_frequency, inverse_centre, offset_pct   # noqa: E402
 from meas.spice import cpu_seconds                                       # noqa: E402
 from meas.waveform import MeasureError, read_wrdata, window_mean         # noqa: E402
 
@@ -21,7 +21,7 @@ def main():
 
     itune = window_mean(t, master["@iitune[current]"], SETTLE, t[-1])
     fmaster, amplitude = counted_frequency(t, master["vm"], SETTLE, t[-1], least=CYCLES)
-    fslave = response_centre(slave["frequency"], slave["h"])
+    fslave = inverse_centre(slave["frequency"], slave["h"])
 
     print(f"itune_ua = {itune * 1e6:.4f}")
     print(f"fmaster_hz = {fmaster:.1f}")

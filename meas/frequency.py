@@ -57,3 +57,45 @@ def offset_pct(master, slave):
     if not (master > 0 and slave > 0):
         raise MeasureError(f"offset needs two positive frequencies, got {master} and {slave}")
     return (master - slave) / slave * 100
+
+
+def inverse_centre(freq, response):
+    """Frequency where a bandpass response's phase passes through zero, found
+    on its inverse.
+
+    Near the centre 1/H has no resonance and is close to linear in frequency,
+    so a cubic through the four points around the sign change of its imaginary
+    part places the zero well inside the step of a coarse sweep. The response
+    must be positive real at its centre, and a sweep with no crossing or more
+    than one is refused, as in response_centre.
+    """
+    freq = np.asarray(freq, float)
+    response = np.asarray(response, complex)
+    if freq.size < 4 or freq.size != response.size:
+        raise MeasureError("centre needs matching frequency and response records of 4 points or more")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("centre needs a rising frequency sweep")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise MeasureError("centre needs a finite, nonzero response")
+
+    inverse = 1 / response
+    imag = inverse.imag
+    rises = np.nonzero((imag[:-1] < 0) & (imag[1:] >= 0) & (inverse.real[:-1] > 0))[0]
+    any_sign = np.nonzero(np.sign(imag[:-1]) * np.sign(imag[1:]) < 0)[0]
+    if rises.size != 1 or any_sign.size != 1:
+        raise MeasureError(f"{rises.size} centre crossings in the sweep "
+                           f"{freq[0] / 1e6:.3f}..{freq[-1] / 1e6:.3f} MHz, one expected")
+
+    # cubic on the step coordinate, so the bracketing step is 0..1
+    k = rises[0]
+    first = min(max(k - 1, 0), freq.size - 4)
+    step = freq[k + 1] - freq[k]
+    x = (freq[first:first + 4] - freq[k]) / step
+    roots = np.roots(np.polyfit(x, imag[first:first + 4], 3))
+    roots = roots[np.abs(roots.imag) < 1e-9].real
+    roots = roots[(roots >= -1e-9) & (roots <= 1 + 1e-9)]
+    if roots.size == 0:
+        raise MeasureError("no zero of the fitted inverse response inside its step")
+    linear = imag[k] / (imag[k] - imag[k + 1])
+    x0 = roots[np.argmin(np.abs(roots - linear))]
+    return freq[k] + x0 * step
