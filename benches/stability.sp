@@ -51,6 +51,11 @@ itm1 0 cfm1y dc 0 ac 0
 vtm2 cfm2y cfm2x dc 0 ac 0
 itm2 0 cfm2y dc 0 ac 0
 
+* At tt every operating point of this bench runs out of its 2000 direct
+* Newton iterations and then converges by dynamic gmin stepping, so the
+* stepping starts at once.
+.option noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -73,6 +73,11 @@ cseednh sdn m1nh {cseed}
 * dynamic gmin stepping converges.
 .option noopiter
 
+* reltol 1e-3 in place of the sign-off's 1e-4 halves the time points and
+* moves neither start-up time. No trtol is set here, because ngspice cuts it
+* to 1 for the whole circuit while the controller's XSPICE bridges are in.
+.option reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames

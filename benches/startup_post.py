@@ -15,7 +15,7 @@ from meas.waveform import MeasureError, rise_time, window_mean  # noqa: E402
 T_ENABLE = 100e-9
 TOLERANCE = 0.01
 SPAN = {"low": 0.55, "high": 1.9}
-COUNTED = 1.5e-6                 # master counted over the record's last 1.5 us
+COUNTED = 2e-6                   # master counted over the record's last 2 us
 
 
 def read_all(path):
