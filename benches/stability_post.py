@@ -40,7 +40,8 @@ def envelope_margins(run):
         data = read_wrdata(path, ["time", "vm", "step"])
         t_step = data["time"][data["step"] > 0.5 * data["step"].max()][0]
         running = data["time"] > t_step - SETTLED
-        _, peak_t, peak_a = half_cycle_peaks(data["time"][running], data["vm"][running])
+        _, peak_t, peak_a = half_cycle_peaks(data["time"][running], data["vm"][running],
+                                            refine=True)
         margin, overshoot = step_margin(peak_t, peak_a, t_step, (peak_t[-1] - 0.5e-6, peak_t[-1]))
         yield label, overshoot, margin
 

@@ -91,8 +91,13 @@ def window_mean(t, v, start, stop):
     return np.sum((values[1:] + values[:-1]) * np.diff(grid)) / (2 * (stop - start))
 
 
-def half_cycle_peaks(t, v):
-    """Time and magnitude of the largest |v| in each half cycle about zero."""
+def half_cycle_peaks(t, v, refine=False):
+    """Time and magnitude of the largest |v| in each half cycle about zero.
+
+    With refine, a parabola through the largest sample and its two
+    neighbours gives the peak between time points, so a coarse time step
+    does not read the peak low.
+    """
     t = np.asarray(t, float)
     v = np.asarray(v, float)
     zeros = crossings(t, v, 0.0, "both")
@@ -102,9 +107,26 @@ def half_cycle_peaks(t, v):
         if inside.size < 3:
             raise MeasureError("waveform sampled too coarsely (under 3 points a half cycle)")
         k = inside[np.argmax(np.abs(v[inside]))]
-        peak_t.append(t[k])
-        peak_a.append(abs(v[k]))
+        if refine and inside[0] < k < inside[-1]:
+            t_peak, a_peak = parabola_top(t[k - 1:k + 2], np.abs(v[k - 1:k + 2]))
+        else:
+            t_peak, a_peak = t[k], abs(v[k])
+        peak_t.append(t_peak)
+        peak_a.append(a_peak)
     return zeros, np.array(peak_t), np.array(peak_a)
+
+
+def parabola_top(t, y):
+    """Vertex of the parabola through three points whose middle one is highest."""
+    (t0, t1, t2), (y0, y1, y2) = t, y
+    d01 = (y1 - y0) / (t1 - t0)
+    d12 = (y2 - y1) / (t2 - t1)
+    curve = (d12 - d01) / (t2 - t0)
+    if curve >= 0:
+        return t1, y1
+    t_top = 0.5 * (t0 + t1) - d01 / (2 * curve)
+    t_top = min(max(t_top, t0), t2)
+    return t_top, y1 + d01 * (t_top - t1) + curve * (t_top - t0) * (t_top - t1)
 
 
 def rise_time(t, v, share, final_window, least=1e-3):

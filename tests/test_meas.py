@@ -306,3 +306,22 @@ def test_rise_time_refuses_a_dead_oscillator():
     t = np.linspace(0, 4e-6, 40001)
     with pytest.raises(MeasureError):
         rise_time(t, 1e-6 * np.exp(-t / 0.2e-6) * np.sin(2 * np.pi * 21.4e6 * t), 0.9, (3e-6, 4e-6))
+
+
+def test_refined_peaks_read_a_coarse_sine_at_its_amplitude():
+    from meas.waveform import half_cycle_peaks
+    t = np.arange(0, 2e-6, 3.3e-9) + 0.7e-9                # 14 points a cycle
+    v = 40e-3 * np.sin(2 * np.pi * 21.4e6 * t + 0.3)
+    _, _, raw = half_cycle_peaks(t, v)
+    _, peak_t, refined = half_cycle_peaks(t, v, refine=True)
+    assert raw.min() < 0.99 * 40e-3
+    assert refined == pytest.approx(np.full(refined.size, 40e-3), rel=2e-3)
+    assert np.all(np.diff(peak_t) == pytest.approx(0.5 / 21.4e6, rel=0.02))
+
+
+def test_parabola_top_of_a_known_parabola():
+    from meas.waveform import parabola_top
+    t = np.array([0.0, 1.0, 3.0])
+    assert parabola_top(t, 5 - (t - 1.2) ** 2) == pytest.approx((1.2, 5.0))
+    assert parabola_top(t, 5 - (t - 0.6) ** 2) == pytest.approx((0.6, 5.0))
+    assert parabola_top(t, np.array([1.0, 2.0, 4.0])) == (1.0, 2.0)
