@@ -26,6 +26,27 @@ def environment():
         raise MeasureError(f"signoff did not set {error}") from error
 
 
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
+
+
+def project_text(path, root=None):
+    """A project SPICE file with $ROOT resolved and its project includes read in,
+    as signoff does for a deck; includes of the kit stay as they are."""
+    root = root or os.getcwd()
+    try:
+        with open(os.path.join(root, path)) as handle:
+            text = handle.read().replace("$ROOT", root)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+    def expand(match):
+        name = match.group(1)
+        if "$" in name or os.path.isabs(name):
+            return match.group(0)
+        return project_text(name, root)
+    return INCLUDE.sub(expand, text)
+
+
 def write_spiceinit(folder):
     osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]

@@ -9,7 +9,7 @@ from meas.lock import lock_time
 from meas.overshoot import margin_from_damping, step_margin
 from meas.ringdown import fit_ringdown
 from meas.twotone import im3_dbc
-from meas.spice import children_cpu_seconds, cpu_seconds, refuse_unknowns
+from meas.spice import children_cpu_seconds, cpu_seconds, project_text, refuse_unknowns
 from meas.waveform import MeasureError, crossings, read_wrdata, window_mean
 
 
@@ -325,3 +325,16 @@ def test_parabola_top_of_a_known_parabola():
     assert parabola_top(t, 5 - (t - 1.2) ** 2) == pytest.approx((1.2, 5.0))
     assert parabola_top(t, 5 - (t - 0.6) ** 2) == pytest.approx((0.6, 5.0))
     assert parabola_top(t, np.array([1.0, 2.0, 4.0])) == (1.0, 2.0)
+
+
+def test_project_text_reads_includes_and_resolves_root(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "inner.spice").write_text('.model m d_cosim sim_args=["$ROOT/build/x.vvp"]\n')
+    (tmp_path / "top.spice").write_text(".include $PDK_ROOT/kit.spice\n.include benches/inner.spice\nr1 a 0 1k\n")
+    text = project_text("top.spice", str(tmp_path))
+    assert f'sim_args=["{tmp_path}/build/x.vvp"]' in text
+    assert ".include $PDK_ROOT/kit.spice" in text
+    assert "benches/inner.spice" not in text and "r1 a 0 1k" in text
+    (tmp_path / "broken.spice").write_text(".include benches/none.spice\n")
+    with pytest.raises(MeasureError):
+        project_text("broken.spice", str(tmp_path))
