@@ -4,14 +4,22 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.getcwd())
 from meas import spice                          # noqa: E402
-from meas.frequency import counted_frequency    # noqa: E402
-from meas.trim import trim                      # noqa: E402
-from meas.waveform import read_wrdata           # noqa: E402
+from meas.frequency import counted_frequency, response_centre  # noqa: E402
+from meas.trim import rising_span, trim         # noqa: E402
+from meas.waveform import MeasureError, read_wrdata  # noqa: E402
 
-SETTLE = 3e-6           # start-up after the kick at 1 us is over
-WINDOW_CYCLES = 21      # counted window, in cycles of a master at half its nominal frequency
+KICK          = 0.1e-6  # enable is high from t = 0, so the bias is settled at the operating point
+SETTLE        = 2.4e-6  # amplitude loop ringing after the kick
+WINDOW_CYCLES = 10      # counted window, in cycles of a master at half its nominal frequency
+
+# trim guide currents
+GUIDE_LOW        = 4e-6
+GUIDE_POINTS     = 5
+GUIDE_PER_OCTAVE = 4 / 3
 
 
 def header(env):
@@ -33,7 +41,7 @@ def stimuli(env, itune, kick=True, tones=None):
         "xiref vdd iref iref_source",
         f"iitune 0 itune {itune:.6e}",
         "ritune itune 0 10meg",
-        "xkick kick kick_pulse tkick=1u" if kick else "rkick kick 0 100",
+        f"xkick kick kick_pulse tkick={KICK:.3e}" if kick else "rkick kick 0 100",
     ]
     if tones:
         (f1, f2, amplitude) = tones
@@ -54,7 +62,8 @@ def stimuli(env, itune, kick=True, tones=None):
 def master_frequency(env, itune, name):
     """Free-running master frequency (Hz) and amplitude (V peak) at itune."""
     fnom = 10.7e6 * (1 + env["range"])
-    t_end = SETTLE + WINDOW_CYCLES / (0.5 * fnom)
+    start = KICK + SETTLE
+    t_end = start + WINDOW_CYCLES / (0.5 * fnom)
     deck = "\n".join([
         f"{name}: master at itune = {itune:.4e} A",
         header(env),
@@ -71,8 +80,40 @@ def master_frequency(env, itune, name):
     ])
     spice.run(env["dir"], name, deck)
     data = read_wrdata(os.path.join(env["dir"], f"{name}.txt"), ["time", "vm"])
-    return counted_frequency(data["time"], data["vm"], SETTLE, data["time"][-1],
+    return counted_frequency(data["time"], data["vm"], start, data["time"][-1],
                              least=WINDOW_CYCLES - 1)
+
+
+def slave_centres(env, fref, name="guide"):
+    """Slave centre frequency against itune, from one AC deck; None where it has none."""
+    currents = GUIDE_LOW * 2 ** (np.arange(GUIDE_POINTS) / GUIDE_PER_OCTAVE)
+    lines = [
+        f"{name}: slave centre against the tuning current",
+        header(env),
+        stimuli(env, currents[0], kick=False).replace("vdrive drive 0 0", "vdrive drive 0 dc 0 ac 1"),
+        ".control",
+        "save v(outp) v(outn) v(inp) v(inn)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for index, current in enumerate(currents):
+        lines += [
+            f"alter iitune dc = {current:.6e}",
+            f"ac dec 400 {0.6 * fref:.6e} {1.6 * fref:.6e}",
+            "let h = (v(outp) - v(outn)) / (v(inp) - v(inn))",
+            f"wrdata {name}{index}.txt h",
+        ]
+    lines += ["rusage all", ".endc", ".end"]
+    spice.run(env["dir"], name, "\n".join(lines))
+
+    centres = []
+    for index in range(currents.size):
+        data = read_wrdata(os.path.join(env["dir"], f"{name}{index}.txt"), ["frequency", "h"])
+        try:
+            centres.append(response_centre(data["frequency"], data["h"]))
+        except MeasureError:
+            centres.append(None)
+    return currents, centres
 
 
 def trim_master(env, fref, start=10e-6):
@@ -83,6 +124,7 @@ def trim_master(env, fref, start=10e-6):
         runs.append(master_frequency(env, itune, f"trim{len(runs)}"))
         return runs[-1][0]
 
-    itune, history = trim(measure, fref, start)
+    guide = rising_span(*slave_centres(env, fref), fref)
+    itune, history = trim(measure, fref, start, guide=guide)
     freq, amplitude = runs[-1]
     return itune, freq, amplitude, history

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from meas.frequency import counted_frequency, offset_pct, response_centre
-from meas.trim import trim
+from meas.trim import guide_current, guide_model, rising_span, trim
 from meas.waveform import MeasureError
 
 NOMINAL = 21.4e6
@@ -114,3 +114,69 @@ def test_trim_passes_on_a_failed_run():
         raise MeasureError("no oscillation")
     with pytest.raises(MeasureError, match="no oscillation"):
         trim(dead, NOMINAL, 10e-6)
+
+
+def slave(i_lock, fref=NOMINAL):
+    # exponent falls from about 0.5 at 4 uA to 0.35 at 32 uA, as in the core
+    return lambda itune: fref * (itune / i_lock) ** (0.43 - 0.07 * np.log(itune / i_lock))
+
+
+def sampled(curve, currents=4e-6 * 2 ** (np.arange(5) * 0.75)):
+    return rising_span(currents, [curve(i) for i in currents], NOMINAL)
+
+
+@pytest.mark.parametrize("i_lock", [5.7e-6, 11.3e-6, 22e-6])
+@pytest.mark.parametrize("ratio", [0.99, 1.012])
+def test_guide_brings_the_trim_to_two_runs(i_lock, ratio):
+    shape = slave(i_lock)
+    exact = i_lock * ratio ** -2.3
+    itune, history = trim(lambda i: ratio * shape(i), NOMINAL, 10e-6, guide=sampled(shape))
+    assert len(history) <= 2
+    assert abs(ratio * shape(itune) / NOMINAL - 1) < 2e-4
+    assert itune == pytest.approx(exact, rel=0.01)
+
+
+def test_guide_follows_a_bending_power_law():
+    shape = slave(11e-6)
+    guide = sampled(shape)
+    for itune in (5e-6, 9e-6, 11.3e-6, 20e-6):
+        freq, exponent = guide_model(guide, itune)
+        assert freq == pytest.approx(shape(itune), rel=3e-4)
+        exact = 0.43 - 0.14 * np.log(itune / 11e-6)
+        assert exponent == pytest.approx(exact, abs=0.01)
+    assert guide_current(guide, NOMINAL) == pytest.approx(11e-6, rel=1e-3)
+    assert guide_current(guide, 40e6) is None
+    assert guide_model(guide, 2e-6) is None
+
+
+def test_guide_reads_a_plain_power_law_from_two_points():
+    guide = (np.array([1e-6, 4e-6]), np.array([1e6, 2e6]))
+    assert guide_model(guide, 2.25e-6) == pytest.approx((1.5e6, 0.5), rel=1e-9)
+    assert guide_current(guide, 1.5e6) == pytest.approx(2.25e-6, rel=1e-9)
+
+
+def test_guide_refuses_a_falling_curve():
+    with pytest.raises(MeasureError, match="rising"):
+        guide_model((np.array([1e-6, 4e-6]), np.array([2e6, 1e6])), 2e-6)
+
+
+def test_rising_span_skips_dead_and_falling_points():
+    currents = [4e-6, 6e-6, 9e-6, 13e-6, 19e-6, 28e-6]
+    freqs = [15e6, None, 19e6, 23e6, 21e6, 26e6]
+    span = rising_span(currents, freqs, NOMINAL)
+    assert list(span[0]) == [9e-6, 13e-6]
+    assert rising_span(currents, freqs, 17e6) is None
+    assert rising_span(currents, [None] * 6, NOMINAL) is None
+    with pytest.raises(MeasureError):
+        rising_span(currents, freqs[:-1], NOMINAL)
+
+
+def test_trim_without_a_bracketing_guide_keeps_its_start():
+    seen = []
+
+    def measure(itune):
+        seen.append(itune)
+        return master(11e-6)(itune)
+    far = (np.array([30e-6, 40e-6]), np.array([30e6, 35e6]))
+    trim(measure, NOMINAL, 10e-6, guide=far)
+    assert seen[0] == 10e-6
