@@ -13,7 +13,7 @@ from meas.waveform import MeasureError, read_wrdata  # noqa: E402
 
 SPACING = 200e3
 AMPLITUDE = 20e-3       # pp differential, each tone
-SETTLE_PERIODS = 32    # slave start-up, as a count of reference periods
+SETTLE = 3e-6
 WINDOW = 10e-6
 
 
@@ -27,14 +27,16 @@ def main():
     print(f"trim_runs = {len(history)}")
 
     f1, f2 = fref - SPACING / 2, fref + SPACING / 2
-    settle = SETTLE_PERIODS / fref
+
+    # The master is kicked as in the trim runs. Left alone it starts from
+    # solver residue, late at 10.7 MHz, and its overshoot falls in the window.
     deck = "\n".join([
         "im3: slave with two tones at the locked tuning current",
         tuning.header(env),
-        tuning.stimuli(env, itune, kick=False, tones=(f1, f2, AMPLITUDE)),
+        tuning.stimuli(env, itune, tones=(f1, f2, AMPLITUDE)),
         ".control",
         "save v(outp) v(outn)",
-        f"tran 0.5n {settle + WINDOW:.6e} 0 {1 / (fref * 50):.4e}",
+        f"tran 0.5n {SETTLE + WINDOW} 0 {1 / (fref * 50):.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
         "let vout = v(outp) - v(outn)",
@@ -44,7 +46,7 @@ def main():
     ])
     spice.run(env["dir"], "im3", deck)
     data = read_wrdata(os.path.join(env["dir"], "im3.txt"), ["time", "vout"])
-    print(f"im3_dbc = {im3_dbc(data['time'], data['vout'], f1, f2, settle, WINDOW):.3f}")
+    print(f"im3_dbc = {im3_dbc(data['time'], data['vout'], f1, f2, SETTLE, WINDOW):.3f}")
     print(f"cpu_minutes = {spice.children_cpu_seconds() / 60:.3f}")
 
 

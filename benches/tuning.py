@@ -13,8 +13,8 @@ from meas.trim import rising_span, trim         # noqa: E402
 from meas.waveform import MeasureError, read_wrdata  # noqa: E402
 
 KICK          = 0.1e-6  # enable is high from t = 0, so the bias is settled at the operating point
-SETTLE        = 2.4e-6  # amplitude loop ringing after the kick
-WINDOW_CYCLES = 10      # counted window, in cycles of a master at half its nominal frequency
+SETTLE        = 2.0e-6  # amplitude loop ringing after the kick
+WINDOW_CYCLES = 21      # counted window, in cycles of a master at half its nominal frequency
 
 # trim guide currents
 GUIDE_LOW        = 4e-6
