@@ -124,7 +124,12 @@ def trim_master(env, fref, start=10e-6):
         runs.append(master_frequency(env, itune, f"trim{len(runs)}"))
         return runs[-1][0]
 
-    guide = rising_span(*slave_centres(env, fref), fref)
+    # the guide only places the first runs, so a failed AC deck falls back to start
+    try:
+        guide = rising_span(*slave_centres(env, fref), fref)
+    except MeasureError as error:
+        print(f"trim guide: {error}", file=sys.stderr)
+        guide = None
     itune, history = trim(measure, fref, start, guide=guide)
     freq, amplitude = runs[-1]
     return itune, freq, amplitude, history
