@@ -99,11 +99,12 @@ def main():
     env = spice.environment()
     fref = 10.7e6 * (1 + env["range"])
     itune, fmaster, amplitude, _ = tuning.trim_master(env, fref)
+
+    # converter first, so a lock current outside its span stops the bench before the kvco runs
+    v_lock, didv, pump = converter_and_pump(env, itune)
     f_low, _ = tuning.master_frequency(env, itune * (1 - STEP), "kvco_low")
     f_high, _ = tuning.master_frequency(env, itune * (1 + STEP), "kvco_high")
     dfdi = (f_high - f_low) / (2 * STEP * itune)
-
-    v_lock, didv, pump = converter_and_pump(env, itune)
     kvco = dfdi * didv
     icp = (pump["up"] + pump["dn"]) / 2
 
