@@ -27,10 +27,13 @@ def main():
     print(f"trim_runs = {len(history)}")
 
     f1, f2 = fref - SPACING / 2, fref + SPACING / 2
+
+    # The master is kicked as in the trim runs. Left alone it starts from
+    # solver residue, late at 10.7 MHz, and its overshoot falls in the window.
     deck = "\n".join([
         "im3: slave with two tones at the locked tuning current",
         tuning.header(env),
-        tuning.stimuli(env, itune, kick=False, tones=(f1, f2, AMPLITUDE)),
+        tuning.stimuli(env, itune, tones=(f1, f2, AMPLITUDE)),
         ".control",
         "save v(outp) v(outn)",
         f"tran 0.5n {SETTLE + WINDOW} 0 {1 / (fref * 50):.4e}",
