@@ -11,6 +11,7 @@ sys.path.insert(0, os.getcwd())
 import tuning                                        # noqa: E402
 from meas import spice                               # noqa: E402
 from meas.loop import phase_margin, pll_loop_gain    # noqa: E402
+from meas.trim import oscillator_gain                # noqa: E402
 from meas.waveform import MeasureError, read_wrdata  # noqa: E402
 
 STEP = 0.03             # relative tuning-current step for the oscillator gain
@@ -98,13 +99,16 @@ def filter_impedance(env, v_lock, freq):
 def main():
     env = spice.environment()
     fref = 10.7e6 * (1 + env["range"])
-    itune, fmaster, amplitude, _ = tuning.trim_master(env, fref)
+    itune, fmaster, amplitude, history = tuning.trim_master(env, fref)
 
-    # converter first, so a lock current outside its span stops the bench before the kvco runs
+    # converter first, so a lock current outside its span stops the bench before any kvco run
     v_lock, didv, pump = converter_and_pump(env, itune)
-    f_low, _ = tuning.master_frequency(env, itune * (1 - STEP), "kvco_low")
-    f_high, _ = tuning.master_frequency(env, itune * (1 + STEP), "kvco_high")
-    dfdi = (f_high - f_low) / (2 * STEP * itune)
+
+    # oscillator gain from the trim's own runs, or from one more run when they lie too close
+    dfdi = oscillator_gain(history)
+    if dfdi is None:
+        f_high, _ = tuning.master_frequency(env, itune * (1 + STEP), "kvco_high")
+        dfdi = oscillator_gain([(itune * (1 + STEP), f_high), history[-1]])
     kvco = dfdi * didv
     icp = (pump["up"] + pump["dn"]) / 2
 

@@ -102,3 +102,22 @@ def rising_span(currents, freqs, fref):
         if len(run) >= 2 and run[0][1] <= fref <= run[-1][1]:
             return tuple(np.array(x) for x in zip(*run))
     return None
+
+
+def oscillator_gain(history, least=0.01):
+    """df/dI (Hz/A) at the last run of a trim, from the local power law
+    between the two runs of its history that lie furthest apart in current.
+
+    The power law makes the secant exact at either end for f ~ I ** n.
+    Returns None when no two runs lie least (relative) apart.
+    """
+    if len(history) < 2:
+        return None
+    itune, freq = history[-1]
+    if not (itune > 0 and freq > 0) or any(not (i > 0 and f > 0) for i, f in history):
+        raise MeasureError(f"trim history holds a current or frequency that is not positive: {history}")
+    other, other_freq = max(history[:-1], key=lambda run: abs(math.log(run[0] / itune)))
+    if abs(math.log(other / itune)) < least:
+        return None
+    exponent = math.log(freq / other_freq) / math.log(itune / other)
+    return exponent * freq / itune

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from meas.frequency import counted_frequency, offset_pct, response_centre
-from meas.trim import guide_current, guide_model, rising_span, trim
+from meas.trim import guide_current, guide_model, oscillator_gain, rising_span, trim
 from meas.waveform import MeasureError
 
 NOMINAL = 21.4e6
@@ -180,3 +180,30 @@ def test_trim_without_a_bracketing_guide_keeps_its_start():
     far = (np.array([30e-6, 40e-6]), np.array([30e6, 35e6]))
     trim(measure, NOMINAL, 10e-6, guide=far)
     assert seen[0] == 10e-6
+
+
+def test_oscillator_gain_follows_the_power_law_from_either_side():
+    law = lambda itune: 21.4e6 * (itune / 12e-6) ** 0.4
+    exact = 0.4 * 21.4e6 / 12e-6
+    below = [(11.7e-6, law(11.7e-6)), (12e-6, law(12e-6))]
+    above = [(12.4e-6, law(12.4e-6)), (12e-6, law(12e-6))]
+    assert oscillator_gain(below) == pytest.approx(exact, rel=1e-9)
+    assert oscillator_gain(above) == pytest.approx(exact, rel=1e-9)
+    # a gain twice as steep, or a falling master, is read as such
+    steep = [(11.7e-6, 21.4e6 * (11.7 / 12) ** 0.8), (12e-6, 21.4e6)]
+    assert oscillator_gain(steep) == pytest.approx(2 * exact, rel=1e-9)
+    falling = [(11.7e-6, law(12e-6)), (12e-6, law(11.7e-6))]
+    assert oscillator_gain(falling) == pytest.approx(-0.4 * law(11.7e-6) / 12e-6, rel=1e-9)
+
+
+def test_oscillator_gain_takes_the_furthest_run_and_refuses_close_or_bad_ones():
+    law = lambda itune: 21.4e6 * (itune / 12e-6) ** 0.4
+    history = [(10e-6, law(10e-6) * 1.01), (12.05e-6, law(12.05e-6)), (12e-6, law(12e-6))]
+    # the 10 uA run is furthest, so its 1% error shows in the gain
+    assert oscillator_gain(history) != pytest.approx(0.4 * 21.4e6 / 12e-6, rel=1e-3)
+    assert oscillator_gain(history[1:]) is None
+    assert oscillator_gain(history[-1:]) is None
+    with pytest.raises(MeasureError):
+        oscillator_gain([(0.0, 1e6), (12e-6, 21.4e6)])
+    with pytest.raises(MeasureError):
+        oscillator_gain([(11e-6, -1e6), (12e-6, 21.4e6)])
