@@ -35,18 +35,19 @@ clock_pin lock 0 20f
 
 xdut vdd 0 inp inn outp outn vcm ref en range iref lock ifbpf_cosim
 
-* Kit flip-flops toggling under gear at the default trtol of 7 turn the
-* solution to NaN now and then, and the run stops; trtol=2 has not.
-.option trtol=2
+* reltol 1e-3 halves the run's CPU time and moves no figure by more than
+* 0.02% (F54). trtol 2 is kept from F42, although a lone kit flip-flop stops
+* with it too (F55); the whole-IP runs have not.
+.option reltol=1e-3 trtol=2
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.xanalog.m1p) v(xdut.xanalog.m1n) v(xdut.xanalog.mclk) v(xdut.xanalog.vctl) v(en) v(stp) i(vsup) @n.xdut.xanalog.xcore.xdiode.nsg13_lv_nmos[ids] @n.xdut.xanalog.xcgm.xmpo.nsg13_lv_pmos[ids]
+save v(outp) v(outn) v(xdut.xanalog.m1p) v(xdut.xanalog.m1n) v(xdut.mclk) v(xdut.xanalog.vctl) v(en) v(stp) i(vsup) @n.xdut.xanalog.xcore.xdiode.nsg13_lv_nmos[ids] @n.xdut.xanalog.xcgm.xmpo.nsg13_lv_pmos[ids]
 tran 0.5n $&tstop 0 1n
 let vout  = v(outp) - v(outn)
 let vm    = v(xdut.xanalog.m1p) - v(xdut.xanalog.m1n)
-let mclk  = v(xdut.xanalog.mclk)
+let mclk  = v(xdut.mclk)
 let vctl  = v(xdut.xanalog.vctl)
 let step  = v(stp)
 let enable = v(en)
@@ -54,6 +55,7 @@ let idd   = -i(vsup)
 let itune = @n.xdut.xanalog.xcore.xdiode.nsg13_lv_nmos[ids]
 let icgm  = -@n.xdut.xanalog.xcgm.xmpo.nsg13_lv_pmos[ids]
 wrdata lock.txt vout vm mclk vctl step enable idd itune icgm
+rusage all
 shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end
