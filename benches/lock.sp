@@ -36,9 +36,9 @@ clock_pin lock 0 20f
 xdut vdd 0 inp inn outp outn vcm ref en range iref lock ifbpf_cosim
 
 * reltol 1e-3 halves the run's CPU time and moves no figure by more than
-* 0.02% (F54). trtol 2 is kept from F42, although a lone kit flip-flop stops
-* with it too (F55); the whole-IP runs have not.
-.option reltol=1e-3 trtol=2
+* 0.02% (F54). No trtol is set, because ngspice cuts it to 1 for the whole
+* circuit while the controller's XSPICE bridges are in.
+.option reltol=1e-3
 
 .control
 set wr_singlescale
