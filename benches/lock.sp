@@ -38,7 +38,7 @@ xdut vdd 0 inp inn outp outn vcm ref en range iref lock ifbpf_cosim
 * reltol 1e-3 halves the run's CPU time and moves no figure by more than
 * 0.02% (F54). No trtol is set, because ngspice cuts it to 1 for the whole
 * circuit while the controller's XSPICE bridges are in.
-.option reltol=1e-3
+.option reltol=3e-4
 
 .control
 set wr_singlescale
