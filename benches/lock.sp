@@ -35,9 +35,10 @@ clock_pin lock 0 20f
 
 xdut vdd 0 inp inn outp outn vcm ref en range iref lock ifbpf_cosim
 
-* Kit flip-flops toggling under gear at the default trtol of 7 turn the
-* solution to NaN now and then, and the run stops; trtol=2 has not.
-.option trtol=2
+* reltol 1e-3 halves the run's CPU time and moves no figure by more than
+* 0.02% (F54). No trtol is set, because ngspice cuts it to 1 for the whole
+* circuit while the controller's XSPICE bridges are in.
+.option reltol=3e-4
 
 .control
 set wr_singlescale
@@ -54,6 +55,7 @@ let idd   = -i(vsup)
 let itune = @n.xdut.xanalog.xcore.xdiode.nsg13_lv_nmos[ids]
 let icgm  = -@n.xdut.xanalog.xcgm.xmpo.nsg13_lv_pmos[ids]
 wrdata lock.txt vout vm mclk vctl step enable idd itune icgm
+rusage all
 shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end
