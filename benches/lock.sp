@@ -35,9 +35,9 @@ clock_pin lock 0 20f
 
 xdut vdd 0 inp inn outp outn vcm ref en range iref lock ifbpf_cosim
 
-* reltol 1e-3 halves the run's CPU time and moves no figure by more than
-* 0.02% (F54). No trtol is set, because ngspice cuts it to 1 for the whole
-* circuit while the controller's XSPICE bridges are in.
+* reltol 3e-4 takes about 40% less CPU than the sign-off's 1e-4 and holds
+* every figure; at 1e-3 both ff_cold runs failed (F54). No trtol is set,
+* because ngspice holds it at 1 while the controller's d_cosim is in (F55).
 .option reltol=3e-4
 
 .control
