@@ -343,4 +343,104 @@ the low span end runs at about 5.2 MHz and gave 7 whole cycles in the 1.5 us
 window it counts, where 8 are needed, so that run gives no start-up time.
 The count is only a printed check of the span end, and a 2 us window gives
 10 cycles (0.88 us and 0.86 us to 90% amplitude, read from the same record
-outside sign-off). Open: the window is widened with the next full run.
+outside sign-off). The startup bench now counts its masters over the last
+2 us (F63).
+
+2 Sign-off cost
+===============
+
+The sign-off ran 469 CPU-minutes, past the 200 that a two-core machine can
+finish within CI's two hours. Each note below is a setting or record change
+tried for that, and what it did. CPU times are user and system time on this
+machine, under load from other runs.
+
+F54. The lock run at reltol 1e-3 took 10.6 and 7.4 CPU-minutes at tt (21.4
+and 10.7 MHz) against about 22.6 and 15.1 at the sign-off's 1e-4, with lock
+time, centre error and Q within 0.011 points. At ff_cold it failed in both
+ranges: the 21.4 MHz run stopped with "timestep too small" at 5.49 us while
+it was locking normally, and the 10.7 MHz run settled at 10.09 MHz with the
+converter at its floor and vctl still falling, where 1e-4 locks at 7.48 us.
+At 3e-4 the ff_cold runs give 7.477 us and 6.769 us, 0.91% and 1.29%, Q 11.39
+and 11.74, as at 1e-4, and the eight lock runs cost 88 CPU-minutes. The lock
+bench runs at 3e-4.
+
+F55. With an XSPICE device in the circuit ngspice holds trtol at 1 ("Reducing
+trtol to 1 for xspice 'A' devices"), so the lock and startup runs have run
+at trtol 1 since the controller went into d_cosim (F45), and the trtol 2 of
+F42 did nothing. The control variable xtrtol overrides it: on the first
+2.5 us of the tt, 21.4 MHz lock run xtrtol 7 took 27% less CPU, but with
+xtrtol 2 the run hung inside d_cosim (both threads waiting, 5 s of CPU in
+four minutes) at reltol 1e-4 and 3e-4. Decks with d_cosim set no trtol. The
+stability bench, whose XSPICE gates need no co-simulator, sets xtrtol 7.
+
+F56. A lone kit flip-flop toggling at 25 MHz through 100 ohm
+(``benches/blocks/flipflop_toggle.sp``) stops with "timestep too small" at
+node clk under every setting tried: reltol 1e-4 with trtol 2 and 7 at 17.2 us
+and 20.6 us, 3e-4 with trtol 1 and 2 at 27.9 us and 16.5 us, and 1e-3 with
+trtol 1, 2 and 7 at 1.8 us, 6.6 us and 1.0 us, all short of its 800 toggles.
+The F42 finding that trtol 2 carries a lone flip-flop through 1,500 edges
+therefore does not hold for this deck, and only whole-IP runs at every corner
+qualify a setting. Open.
+
+F57. ngspice's rusage gives "Total analysis time" from the wall clock: two
+small runs sharing one core each reported 1.70 s for 0.76 s of CPU. The lock
+bench's cpu_minutes and the README's lock-run CPU times were that figure, so
+they grew with the machine's load. Every deck now prints the kernel's user
+and system time of its own ngspice process (``benches/cpu_seconds.sh``), and
+the command benches that of the runs they waited for.
+
+F58. After the top was split into ``ifbpf_analog`` and the controller, the
+first lock runs ran to the end and then failed at "no such vector mclk": mclk
+is a port of the analog part, so it is named at the bench top (xdut.mclk),
+not inside it.
+
+F59. The offset bench's master frequency carries gear's phase lag, about
+(w h)^2 / 3 at a step h, while the slave's centre comes from an AC analysis
+with no such error. With the 1 ns step limit at reltol 1e-4 the master reads
+0.40% slow at 21.4 MHz and 0.12% slow at 10.7 MHz at tt, and 0.65% slow at
+ff_cold, 21.4 MHz, so offset_pct carries that bias. Halving the limit raised
+the counted frequency by 0.27% and 0.09%, as the formula predicts. The bench
+now runs at reltol 3e-3 with a step limit of 0.886 ns and 0.956 ns, which
+keeps the tt lag where it was, so its figures are unchanged (at most 0.044%
+a sample, 12 samples compared one by one). Removing the lag needs a 0.25 ns
+limit and moves the nominal offsets by +0.39% and +0.12%. Open, with the
+offset row. The same run found masters whose amplitude loop keeps cycling
+(sample 1 at 21.4 MHz, 85 mV, swings 0.25% in frequency with a 0.46 us
+period), so their figure moves by up to 0.14% with the counted window.
+
+F60. The amplitude-loop margin followed the master's phase at the charge
+step, which came at a fixed 4 us. A charge near a peak of the master output
+moves its amplitude, one near a zero crossing mostly its phase. At reltol 1e-3
+the phase at the step moved by 23 and 122 deg at tt and the margins went from
+19.2 to 13.8 deg and from 8.5 to 20.3 deg, and at ss_hot, 10.7 MHz, high
+span end the step cut the amplitude from 52.9 to 19.9 mV and read as
+unstable, though the envelope settled within 1.5 us. The step now fires on
+the master's first positive peak after 4 us, found from the quadrature
+integrator's rising zero crossing, and the envelope is read from
+parabola-refined peaks. With that, 1e-3 and 1e-4 agree within 1.2 deg at tt.
+Every amplitude-loop figure moved, and the one that passed (ss_cold, 10.7 MHz,
+low span end) moved from 67.84 to 70.36 deg.
+
+F61. Every operating point of the stability bench, and the offset bench's,
+used up its 2,000 direct Newton iterations (about 3 s each) before dynamic
+gmin stepping converged. Both benches set noopiter, which starts with the
+stepping and reaches the same operating point.
+
+F62. In the trim search's master runs reltol 1e-3 moved the counted frequency
+by -85 ppm at 10.7 MHz and about -1000 ppm at 21.4 MHz, and IM3 by -0.27 dB,
+so the trim and im3 decks keep 1e-4. A 10-cycle counted window held at tt,
+but at ff_cold and ss_cold, 21.4 MHz, the amplitude loop wobbles the master
+by about 1% over 14 cycles and the pll margin moved by 0.4 deg, so the
+window stays at 21 half-rate cycles. The unkicked im3 master started from
+solver residue about 2 us in at 10.7 MHz, and its overshoot fell in the FFT
+window (IM3 -43.12 to -43.19 dBc with the window's start), so it is now
+kicked at 0.1 us as in the trim runs.
+
+F63. The startup bench ran the whole IP and both span-end masters in one
+transient (F46), so the IP's 700 devices were evaluated at every short step
+of the masters: 350 CPU-seconds at tt, 21.4 MHz. The bench is now a command
+that runs the whole IP from enable and the two masters as separate decks,
+90 CPU-seconds together. The masters now take longer steps, so their counted
+frequencies read lower (24.98 MHz against 25.43 MHz at the high span end,
+the gear lag of F59); no row reads them, and the start-up times moved by at
+most 0.024 us.
