@@ -30,10 +30,13 @@ def main():
 
     # The master is kicked as in the trim runs. Left alone it starts from
     # solver residue, late at 10.7 MHz, and its overshoot falls in the window.
+    # reltol 3e-4 moves IM3 by under 0.15 dB at tt, while the trim runs keep
+    # 1e-4 because a looser one reads the master slow (F62).
     deck = "\n".join([
         "im3: slave with two tones at the locked tuning current",
         tuning.header(env),
         tuning.stimuli(env, itune, tones=(f1, f2, AMPLITUDE)),
+        ".option reltol=3e-4",
         ".control",
         "save v(outp) v(outn)",
         f"tran 0.5n {SETTLE + WINDOW} 0 {1 / (fref * 50):.4e}",
@@ -55,4 +58,5 @@ if __name__ == "__main__":
         main()
     except MeasureError as error:
         print(f"im3: {error}", file=sys.stderr)
+        print(f"# cpu_minutes of the runs so far = {spice.children_cpu_seconds() / 60:.3f}", file=sys.stderr)
         sys.exit(1)

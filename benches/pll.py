@@ -131,4 +131,5 @@ if __name__ == "__main__":
         main()
     except MeasureError as error:
         print(f"pll: {error}", file=sys.stderr)
+        print(f"# cpu_minutes of the runs so far = {spice.children_cpu_seconds() / 60:.3f}", file=sys.stderr)
         sys.exit(1)

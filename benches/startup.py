@@ -164,4 +164,5 @@ if __name__ == "__main__":
         main()
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
+        print(f"# cpu_minutes of the runs so far = {spice.children_cpu_seconds() / 60:.3f}", file=sys.stderr)
         sys.exit(1)

@@ -153,8 +153,9 @@ range, is run with
 
     make lock
 
-and the tests (unit tests of the measurement scripts, then `signoff run` on
-every configuration in `signoff/`) with
+and the tests (the Python packages of `requirements.txt` installed, unit
+tests of the measurement scripts and netlists, then `signoff run` on every
+configuration in `signoff/`) with
 
     make test
 
@@ -170,10 +171,10 @@ The following table lists where the parts of the IP are.
 
 | Path | Contents |
 |------|----------|
-| `ip/` | one SPICE subcircuit a block, and the top level `ifbpf.spice` |
+| `ip/` | one SPICE subcircuit a block, the analog part `ifbpf_analog.spice` (every block but the controller) and the top level `ifbpf.spice`, which instances it and `tune_ctrl` |
 | `rtl/tune_ctrl.sv` | start-up sequencer and lock detector, synthesised into `ip/tune_ctrl.spice` (kit cells) and `ip/tune_ctrl.v` (gate netlist) by `tools/synth_tune_ctrl.sh` |
-| `ip/tune_ctrl_cosim.*` | the gate netlist in ngspice's d_cosim, with a kit buffer on every bridge; the whole-IP benches use it |
-| `benches/` | sign-off benches (`lock`, `im3`, `offset`, `stability`, `pll`, `startup`, `logic`), the harness and the shared stimuli (`stimulus.spice`) |
+| `benches/ifbpf_cosim.spice`, `benches/cosim/` | the whole-IP benches' top: `ifbpf_analog` with the controller's gate netlist in ngspice's d_cosim, a kit buffer on every bridge |
+| `benches/` | sign-off benches (`lock`, `im3`, `offset`, `stability`, `pll`, `startup`, `logic`), the harness and the shared stimuli (`stimulus.spice`); every deck prints its own CPU time (`cpu_seconds.sh`) |
 | `benches/logic/` | Icarus testbenches of tune_ctrl around a behavioural model of the master and its loop |
 | `benches/blocks/` | block benches, run with `tools/blocksim` |
 | `flow/` | place and route of tune_ctrl over the kit's OpenROAD flow, timed at the slow and fast corners (`flow` bench) |
