@@ -361,8 +361,9 @@ ranges: the 21.4 MHz run stopped with "timestep too small" at 5.49 us while
 it was locking normally, and the 10.7 MHz run settled at 10.09 MHz with the
 converter at its floor and vctl still falling, where 1e-4 locks at 7.48 us.
 At 3e-4 the ff_cold runs give 7.477 us and 6.769 us, 0.91% and 1.29%, Q 11.39
-and 11.74, as at 1e-4, and the eight lock runs cost 88 CPU-minutes. The lock
-bench runs at 3e-4.
+and 11.74, as at 1e-4, and the eight lock runs cost 88 CPU-minutes. At 5e-4
+the ff_cold, 10.7 MHz run stopped with "timestep too small" at 7.76 us, so
+3e-4 has little room. The lock bench runs at 3e-4.
 
 F55. With an XSPICE device in the circuit ngspice holds trtol at 1 ("Reducing
 trtol to 1 for xspice 'A' devices"), so the lock and startup runs have run
