@@ -29,6 +29,8 @@ def header(env):
         ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         ".include benches/harness.spice",
         ".include benches/stimulus.spice",
+        "* every operating point here needs gmin stepping, so it starts there",
+        ".option noopiter",
     ])
 
 

@@ -445,3 +445,25 @@ that runs the whole IP from enable and the two masters as separate decks,
 frequencies read lower (24.98 MHz against 25.43 MHz at the high span end,
 the gear lag of F59); no row reads them, and the start-up times moved by at
 most 0.024 us.
+
+F64. With the startup bench split (F63), the ff_cold, 21.4 MHz bias settling
+read 0.96 us, where the combined deck had read 1.66 us. Only the squarer's
+bias (ibs) differs: from 0.75 us on it ripples by about 0.8% as the squarer
+switches, and the 1% band round its final mean is touched at a time that
+depends on the integration. That figure is not a settled one; the bias
+settling row is open.
+
+F65. Every operating point of the trim, im3 and pll decks also went through
+its 2,000 direct Newton iterations before dynamic gmin stepping, at every
+corner: the guide deck took 14.7 s with them and 3.9 s without. Those decks
+set noopiter too. The lock deck, whose operating point with enable low sets
+the kit flip-flops' states, keeps the default.
+
+F66. Two further cuts of the lock run were tried at tt and ff_cold and
+undone. Inverters in place of the buffers on the ref and mclk bridges (the
+wrapper inverting back) took 5% fewer time points, and input steps at 7.5 us
+in place of 8.5 us at 21.4 MHz shorten the record by a tenth. With both, the
+ff_cold, 10.7 MHz run stopped with "timestep too small" at 8.22 us, and the
+ff_cold, 21.4 MHz centre error moved from 1.29% to 1.39%. reltol 3e-4 thus
+holds at ff_cold only as the deck stands, and the CI budget is not met
+(ci_budget in ``signoff/pending``).

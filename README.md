@@ -49,80 +49,96 @@ reference must change with it.
 ## 2 Results
 
 This is the first whole circuit: every analog block is transistors on the
-schematic, with estimated wire loads, and no block is drawn yet. The whole-IP
-benches run the controller's gate netlist in ngspice's d_cosim (Icarus), with
-a kit buffer on every bridge; the PFD stays at transistor level, and tune_ctrl
-at transistor level keeps its own block bench. Unless a figure says
-otherwise, it comes from one full sign-off run (`.ci/run` in a clean clone
-with an empty HOME, commit 6a9896f, all four corners, both ranges), and all
-figures are from the schematic. The run ended SIGNOFF OPEN, and
-`signoff/pending` lists each row that is not met, with its reason.
+schematic, with estimated wire loads, and no block is drawn yet. The top cell
+`ifbpf` instances the analog part `ifbpf_analog` and the controller
+`tune_ctrl` of kit cells. The whole-IP benches build their own top
+(`benches/ifbpf_cosim.spice`) from `ifbpf_analog` and the controller's gate
+netlist in ngspice's d_cosim (Icarus), with a kit buffer on every bridge; the
+PFD stays at transistor level, and tune_ctrl at transistor level keeps its
+own block bench. Unless a figure says otherwise, it comes from one full
+sign-off run (`.ci/run` in a clean clone with an empty HOME, commit RUNCOMMIT,
+all four corners, both ranges), and all figures are from the schematic. The
+run ended SIGNOFF OPEN, and `signoff/pending` lists each row that is not met,
+with its reason.
 
 The following table lists the main figures at the typical corner.
 
 | Figure | Unit | 21.4 MHz | 10.7 MHz | Limit | Run |
 |--------|------|----------|----------|-------|-----|
 | Lock time from enable | us | 3.03 | 4.11 | 8 at most | `lock`, tt |
-| Slave centre error after lock | % | 0.83 (21.578 MHz) | 0.78 (10.784 MHz) | 2.5 at most | `lock`, tt |
-| Slave Q after lock | | 9.55 | 9.41 | 8.5 to 11.5 | `lock`, tt |
-| Supply current, locked | mA | 0.494 | 0.367 | 1.2 at most (21.4 MHz) | `lock`, tt |
-| Tuning current at lock | uA | 11.81 (1.25 of the constant-gm current) | 11.30 (1.20) | 0.55 to 1.9 of it | `lock`, tt |
+| Slave centre error after lock | % | 0.82 (21.576 MHz) | 0.78 (10.783 MHz) | 2.5 at most | `lock`, tt |
+| Slave Q after lock | | 9.54 | 9.41 | 8.5 to 11.5 | `lock`, tt |
+| Supply current, locked | mA | 0.495 | 0.367 | 1.2 at most (21.4 MHz) | `lock`, tt |
+| Tuning current at lock | uA | 11.85 (1.25 of the constant-gm current) | 11.30 (1.20) | 0.55 to 1.9 of it | `lock`, tt |
 | Master amplitude at lock, peak differential | mV | 39.9 | 38.3 | | `lock`, tt |
-| IM3, two tones 200 kHz apart, 20 mV pp each | dBc | -42.8 | -43.1 | -40 at most | `im3`, tt |
-| Tuning-loop phase margin | deg | 55.3 at 914 kHz | 55.2 at 463 kHz | 45 at least | `pll`, tt |
+| IM3, two tones 200 kHz apart, 20 mV pp each | dBc | IM3TT1 | IM3TT0 | -40 at most | `im3`, tt |
+| Tuning-loop phase margin | deg | 55.3 at 917 kHz | 55.2 at 463 kHz | 45 at least | `pll`, tt |
 | Common-mode loop phase margins | deg | 63.8 to 107.2 | 51.1 to 72.2 | 45 at least | `stability`, tt |
-| Amplitude loop margin, low and high span end | deg | 8.8, 8.5 | 16.6, 19.2 | 45 at least | `stability`, tt |
-| Master from a 64 uV seed to 90% amplitude, low and high span end | us | 0.66, 0.39 | 1.35, 0.73 | 2 at most | `startup`, tt |
-| Bias settling after enable | us | 1.06 | 1.16 | 1 at most | `startup`, tt |
-| Master-to-slave offset, nominal circuit | % | -0.91 | -0.59 | -3 to 3 (3 sigma) | `offset`, tt, no mismatch |
-| CPU time of the lock run, one thread | min | 21.7 | 12.3 | 10 | `lock`, tt |
+| Amplitude loop margin, low and high span end | deg | 16.8, 10.0 | 16.4, 12.6 | 45 at least | `stability`, tt |
+| Master from a 64 uV seed to 90% amplitude, low and high span end | us | 0.67, 0.41 | 1.35, 0.77 | 2 at most | `startup`, tt |
+| Bias settling after enable | us | 1.06 | 1.17 | 1 at most | `startup`, tt |
+| Master-to-slave offset, nominal circuit | % | -0.92 | -0.59 | -3 to 3 (3 sigma) | `offset`, tt, no mismatch |
+| CPU time of the lock run, one thread | min | 15.1 | 10.0 | 10 | `lock`, tt |
 
-The frequencies are counted from zero crossings and the slave's centre is
-taken where the phase of its response passes through zero (`meas/frequency.py`).
-The forced-current benches run at 0.55 and 1.9 of each corner's own
-constant-gm current, and the `im3` and `pll` benches at the current that the
-trim search finds for the reference, each printed with the frequency counted
-there (11.90 uA and 21.405 MHz at tt, 21.4 MHz). The nominal offsets come from
+The frequencies are counted from zero crossings. The slave's centre is taken
+where the phase of its response passes through zero in the lock bench's
+ring-down, and where the imaginary part of the inverse response does in the
+offset bench (`meas/frequency.py`). The forced-current benches run at 0.55
+and 1.9 of each corner's own constant-gm current, and the `im3` and `pll`
+benches at the current that the trim search finds for the reference, each
+printed with the frequency counted there (11.90 uA and 21.401 MHz at tt,
+21.4 MHz). The nominal offsets come from
 `signoff sim signoff/ifbpf.toml offset --corner tt --at range=R --samples 0`
-on the same benches; the 30-sample mismatch run has a dead master in 5
+on the same benches. They carry the gear integration's phase lag of the
+master, which reads it 0.40% slow at 21.4 MHz and 0.12% slow at 10.7 MHz
+(doc/failures.rst, F59). The 30-sample mismatch run has a dead master in 5
 samples in each range, so the row is not measured, and the 25 live samples
-give -1.09% (sigma 0.42%) at 21.4 MHz and -0.81% (sigma 0.54%) at 10.7 MHz.
+give -1.09% (sigma 0.43%) at 21.4 MHz and -0.81% (sigma 0.54%) at 10.7 MHz.
+
+The amplitude-loop margin is read from the envelope after a charge step that
+now lands on the master's first positive peak after 4 us. At a fixed time
+the step met the master at whatever phase the integration left it in, and
+the margin followed that phase (F60), so every amplitude-loop figure differs
+from the earlier runs.
 
 The following table lists the lock run at every corner. Every run reached the
 end of its record with no unknown at a bridge. A run that does not lock has
-its tuning current and master frequency read at the end of the record.
+its master frequency read at the end of the record, and its tuning current
+and master amplitude are not printed.
 
 | Corner | Range | Locked | Tuning current | Of the constant-gm current | Lock time | Centre error | Q | Master amplitude | CPU time |
 |--------|-------|--------|----------------|-----------------------------|-----------|--------------|---|------------------|----------|
-| tt | 21.4 MHz | yes | 11.81 uA | 1.25 | 3.03 us | 0.83% | 9.55 | 39.9 mV | 21.7 min |
-| tt | 10.7 MHz | yes | 11.30 uA | 1.20 | 4.11 us | 0.78% | 9.41 | 38.3 mV | 12.3 min |
-| ff_cold | 21.4 MHz | yes | 5.95 uA | 0.67 | 6.82 us | 1.30% | 11.75 | 33.9 mV | 24.8 min |
-| ff_cold | 10.7 MHz | yes | 5.74 uA | 0.65 | 7.48 us | 0.91% | 11.39 | 26.4 mV | 15.3 min |
-| ss_cold | 21.4 MHz | no, 21.12 MHz | 11.65 uA | 2.02 (ceiling) | | | | 58.2 mV | 20.0 min |
-| ss_cold | 10.7 MHz | no, 10.64 MHz | 11.40 uA | 1.98 (ceiling) | | | | 41.5 mV | 10.0 min |
-| ss_hot | 21.4 MHz | no, 20.20 MHz | 19.30 uA | 2.02 (ceiling) | | | | 55.5 mV | 17.4 min |
-| ss_hot | 10.7 MHz | no, 10.33 MHz | 19.23 uA | 2.01 (ceiling) | | | | 68.4 mV | 8.3 min |
+| tt | 21.4 MHz | yes | 11.85 uA | 1.25 | 3.03 us | 0.82% | 9.54 | 39.9 mV | 15.1 min |
+| tt | 10.7 MHz | yes | 11.30 uA | 1.20 | 4.11 us | 0.78% | 9.41 | 38.3 mV | 10.0 min |
+| ff_cold | 21.4 MHz | yes | 5.96 uA | 0.67 | 6.77 us | 1.29% | 11.74 | 33.5 mV | 17.4 min |
+| ff_cold | 10.7 MHz | yes | 5.74 uA | 0.65 | 7.48 us | 0.91% | 11.39 | 26.4 mV | 11.9 min |
+| ss_cold | 21.4 MHz | no, 21.04 MHz | | | | | | | 14.2 min |
+| ss_cold | 10.7 MHz | no, 10.66 MHz | | | | | | | 9.2 min |
+| ss_hot | 21.4 MHz | no, 20.18 MHz | | | | | | | 12.9 min |
+| ss_hot | 10.7 MHz | no, 10.33 MHz | | | | | | | 8.1 min |
 
 At ss_hot and ss_cold the lock point lies above the V-to-I ceiling, because
 the constant-gm current does not track the core: the trim search puts it at
 21.1 uA to 22.5 uA at ss_hot and 11.8 uA to 12.2 uA at ss_cold, where the
-converter stops at about 2.02 of 9.55 uA and 5.76 uA. The ff_cold lock
-points sit 17% and 21% above the span floor, and Q there is 11.4 to 11.8. The
-ff_cold, 10.7 MHz lock time is not a settled figure, because the tuning
-current still rings at the end of the record (doc/failures.rst, F51). The
-master amplitude is the peak over the microsecond before the input steps.
-The CPU time is the analysis time that ngspice logs for each run; for the
-runs that do not lock it was read from the run's log, because the bench
-stops before it prints it. The ss_hot, 10.7 MHz run took 8.3 CPU-minutes,
-within the 10 CPU-minute budget, and the tt, 21.4 MHz run 21.7.
+converter stops at 19.2 uA and 11.4 uA. The ff_cold lock points sit 17% and
+22% above the span floor, and Q there is 11.4 to 11.7. The ff_cold, 10.7 MHz
+lock time is not a settled figure, because the tuning current still rings at
+the end of the record (F51). The master amplitude is the peak over the
+microsecond before the input steps. The CPU time is the user and system time
+of each run's ngspice process (F57 explains why the earlier figures, read
+from ngspice's analysis time, were higher), with the lock bench at reltol
+3e-4 (F54).
 
-IM3 at the counted trim current runs from -54.7 dBc (ss_hot) to -30.1 dBc
-(ff_cold, 21.4 MHz), and the tuning-loop margin from 43.1 deg (ff_cold,
+IM3 at the counted trim current runs from IM3BEST dBc (ss_hot) to IM3WORST dBc
+(ff_cold, 21.4 MHz), and the tuning-loop margin from 43.2 deg (ff_cold,
 10.7 MHz) to 55.3 deg; at ss_hot and ss_cold the `pll` bench finds no
 control voltage for the trimmed current. The amplitude loop misses its margin
-at every corner (6.1 deg to 67.8 deg, unstable at two span ends), which the
-next issue's circuit redesign addresses together with the constant-gm
-reference.
+at every corner (6.4 deg to 24.1 deg where it settles, and 70.4 deg at the
+ss_cold, 10.7 MHz low span end), and it is unstable at the ss_cold, 21.4 MHz
+low span end. The bias settles in 0.86 us to 1.79 us where it is measured;
+at ff_cold, 21.4 MHz its 0.96 us is set by a ripple of the squarer's bias
+(ibs) that touches the 1% band, and at ss_hot and ss_cold, 21.4 MHz a bias
+node still moves at the end of the record.
 
 The following table lists the controller's figures (`logic` and `flow`
 benches, same run).
@@ -137,8 +153,19 @@ benches, same run).
 
 The flow's own `make lvs` fails as installed and is not run. The planted
 Gray-encoder fault (`tests/faults/gray_last_bit.patch`) is caught by the logic
-bench. The full sign-off run took 62.4 minutes of wall time on 8 cores
-(418 CPU-minutes).
+bench.
+
+### 2.1 Sign-off cost
+
+The full run took CITOTAL CPU-minutes and CIWALL minutes of wall time on
+8 cores, against a budget of 200 CPU-minutes, so the budget is not met yet
+(`signoff/pending`, ci_budget). Every deck prints the CPU time of its own
+ngspice process, and every command bench that of the runs it made. The
+following table lists each bench's share in that run.
+
+| Bench | Runs | CPU-minutes | Settings that differ from the sign-off's |
+|-------|------|-------------|-------------------------------------------|
+SHARES
 
 ## 3 Use
 
