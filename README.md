@@ -56,7 +56,7 @@ schematic, with estimated wire loads, and no block is drawn yet. The top cell
 netlist in ngspice's d_cosim (Icarus), with a kit buffer on every bridge; the
 PFD stays at transistor level, and tune_ctrl at transistor level keeps its
 own block bench. Unless a figure says otherwise, it comes from one full
-sign-off run (`.ci/run` in a clean clone with an empty HOME, commit RUNCOMMIT,
+sign-off run (`.ci/run` in a clean clone with an empty HOME, commit 25c984d,
 all four corners, both ranges), and all figures are from the schematic. The
 run ended SIGNOFF OPEN, and `signoff/pending` lists each row that is not met,
 with its reason.
@@ -71,14 +71,14 @@ The following table lists the main figures at the typical corner.
 | Supply current, locked | mA | 0.495 | 0.367 | 1.2 at most (21.4 MHz) | `lock`, tt |
 | Tuning current at lock | uA | 11.85 (1.25 of the constant-gm current) | 11.30 (1.20) | 0.55 to 1.9 of it | `lock`, tt |
 | Master amplitude at lock, peak differential | mV | 39.9 | 38.3 | | `lock`, tt |
-| IM3, two tones 200 kHz apart, 20 mV pp each | dBc | IM3TT1 | IM3TT0 | -40 at most | `im3`, tt |
+| IM3, two tones 200 kHz apart, 20 mV pp each | dBc | -42.8 | -43.3 | -40 at most | `im3`, tt |
 | Tuning-loop phase margin | deg | 55.3 at 917 kHz | 55.2 at 463 kHz | 45 at least | `pll`, tt |
 | Common-mode loop phase margins | deg | 63.8 to 107.2 | 51.1 to 72.2 | 45 at least | `stability`, tt |
 | Amplitude loop margin, low and high span end | deg | 16.8, 10.0 | 16.4, 12.6 | 45 at least | `stability`, tt |
 | Master from a 64 uV seed to 90% amplitude, low and high span end | us | 0.67, 0.41 | 1.35, 0.77 | 2 at most | `startup`, tt |
 | Bias settling after enable | us | 1.06 | 1.17 | 1 at most | `startup`, tt |
 | Master-to-slave offset, nominal circuit | % | -0.92 | -0.59 | -3 to 3 (3 sigma) | `offset`, tt, no mismatch |
-| CPU time of the lock run, one thread | min | 15.1 | 10.0 | 10 | `lock`, tt |
+| CPU time of the lock run, one thread | min | 13.3 | 8.3 | 10 | `lock`, tt |
 
 The frequencies are counted from zero crossings. The slave's centre is taken
 where the phase of its response passes through zero in the lock bench's
@@ -108,14 +108,14 @@ and master amplitude are not printed.
 
 | Corner | Range | Locked | Tuning current | Of the constant-gm current | Lock time | Centre error | Q | Master amplitude | CPU time |
 |--------|-------|--------|----------------|-----------------------------|-----------|--------------|---|------------------|----------|
-| tt | 21.4 MHz | yes | 11.85 uA | 1.25 | 3.03 us | 0.82% | 9.54 | 39.9 mV | 15.1 min |
-| tt | 10.7 MHz | yes | 11.30 uA | 1.20 | 4.11 us | 0.78% | 9.41 | 38.3 mV | 10.0 min |
-| ff_cold | 21.4 MHz | yes | 5.96 uA | 0.67 | 6.77 us | 1.29% | 11.74 | 33.5 mV | 17.4 min |
-| ff_cold | 10.7 MHz | yes | 5.74 uA | 0.65 | 7.48 us | 0.91% | 11.39 | 26.4 mV | 11.9 min |
-| ss_cold | 21.4 MHz | no, 21.04 MHz | | | | | | | 14.2 min |
-| ss_cold | 10.7 MHz | no, 10.66 MHz | | | | | | | 9.2 min |
-| ss_hot | 21.4 MHz | no, 20.18 MHz | | | | | | | 12.9 min |
-| ss_hot | 10.7 MHz | no, 10.33 MHz | | | | | | | 8.1 min |
+| tt | 21.4 MHz | yes | 11.85 uA | 1.25 | 3.03 us | 0.82% | 9.54 | 39.9 mV | 13.3 min |
+| tt | 10.7 MHz | yes | 11.30 uA | 1.20 | 4.11 us | 0.78% | 9.41 | 38.3 mV | 8.3 min |
+| ff_cold | 21.4 MHz | yes | 5.96 uA | 0.67 | 6.77 us | 1.29% | 11.74 | 33.5 mV | 14.9 min |
+| ff_cold | 10.7 MHz | yes | 5.74 uA | 0.65 | 7.48 us | 0.91% | 11.39 | 26.4 mV | 9.5 min |
+| ss_cold | 21.4 MHz | no, 21.04 MHz | | | | | | | 12.5 min |
+| ss_cold | 10.7 MHz | no, 10.66 MHz | | | | | | | 7.4 min |
+| ss_hot | 21.4 MHz | no, 20.18 MHz | | | | | | | 11.0 min |
+| ss_hot | 10.7 MHz | no, 10.33 MHz | | | | | | | 6.2 min |
 
 At ss_hot and ss_cold the lock point lies above the V-to-I ceiling, because
 the constant-gm current does not track the core: the trim search puts it at
@@ -129,7 +129,7 @@ of each run's ngspice process (F57 explains why the earlier figures, read
 from ngspice's analysis time, were higher), with the lock bench at reltol
 3e-4 (F54).
 
-IM3 at the counted trim current runs from IM3BEST dBc (ss_hot) to IM3WORST dBc
+IM3 at the counted trim current runs from -54.6 dBc (ss_hot, 21.4 MHz) to -30.1 dBc
 (ff_cold, 21.4 MHz), and the tuning-loop margin from 43.2 deg (ff_cold,
 10.7 MHz) to 55.3 deg; at ss_hot and ss_cold the `pll` bench finds no
 control voltage for the trimmed current. The amplitude loop misses its margin
@@ -157,7 +157,7 @@ bench.
 
 ### 2.1 Sign-off cost
 
-The full run took CITOTAL CPU-minutes and CIWALL minutes of wall time on
+The full run took 207.6 CPU-minutes and 28.0 minutes of wall time on
 8 cores, against a budget of 200 CPU-minutes, so the budget is not met yet
 (`signoff/pending`, ci_budget). Every deck prints the CPU time of its own
 ngspice process, and every command bench that of the runs it made. The
@@ -165,7 +165,23 @@ following table lists each bench's share in that run.
 
 | Bench | Runs | CPU-minutes | Settings that differ from the sign-off's |
 |-------|------|-------------|-------------------------------------------|
-SHARES
+| `lock` | 8 | 83.1 | reltol 3e-4; ngspice holds trtol at 1 while d_cosim is in |
+| `im3` | 8 | 37.9 | noopiter; trim guided by the slave's AC centre (2 master runs); two-tone run at reltol 3e-4 |
+| `offset` | 60 | 31.9 | reltol 3e-3 with a 0.886 ns and 0.956 ns step limit, noopiter, AC at 100 points a decade |
+| `pll` | 8 | 25.3 | noopiter; trim as in `im3`; oscillator gain from the trim's runs |
+| `stability` | 8 | 16.5 | reltol 1e-3, noopiter, xtrtol 7; charge step on the master's peak |
+| `startup` | 8 | 10.0 | bias and masters as two decks, reltol 1e-3, noopiter |
+| `flow` | 1 | 2.0 | |
+| `logic`, fault, unit tests, builds and the sign-off itself | | 0.8 | |
+
+Runs that stop early (for example `pll` at ss_hot and
+ss_cold) are counted with the CPU time they used. CPU times of one run vary
+by up to 15% with the load of the machine: the same eight lock runs took 98.8
+CPU-minutes in the run of 2b066c6 and 83.1 in this one. The lock bench holds
+its setting at ff_cold only as it stands (doc/failures.rst, F54 and F66), and
+the slowest single run (the lock run at ff_cold, 21.4 MHz) takes about
+15 minutes, so two cores need about 105 minutes of wall time for the whole
+run.
 
 ## 3 Use
 
