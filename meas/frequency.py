@@ -31,6 +31,22 @@ def counted_frequency(t, v, start, stop, least=LEAST_CYCLES):
     return periods / (rises[-1] - rises[0]), float(np.max(np.abs(v[inside])))
 
 
+def centre_step(freq, values, direction):
+    """Index of the one step over which values' imaginary part changes sign in
+    direction (+1 rising, -1 falling) where its real part is positive.
+
+    A sweep with no such step, or with any other sign change, is refused.
+    """
+    imag = values.imag
+    found = np.nonzero((direction * imag[:-1] < 0) & (direction * imag[1:] >= 0)
+                       & (values.real[:-1] > 0))[0]
+    any_sign = np.nonzero(np.sign(imag[:-1]) * np.sign(imag[1:]) < 0)[0]
+    if found.size != 1 or any_sign.size != 1:
+        raise MeasureError(f"{found.size} centre crossings in the sweep "
+                           f"{freq[0] / 1e6:.3f}..{freq[-1] / 1e6:.3f} MHz, one expected")
+    return found[0]
+
+
 def response_centre(freq, response):
     """Frequency where a bandpass response's phase passes through zero.
 
@@ -42,12 +58,7 @@ def response_centre(freq, response):
     if freq.size < 2 or freq.size != response.size:
         raise MeasureError("centre needs matching frequency and response records")
     imag = response.imag
-    falls = np.nonzero((imag[:-1] > 0) & (imag[1:] <= 0) & (response.real[:-1] > 0))[0]
-    any_sign = np.nonzero(np.sign(imag[:-1]) * np.sign(imag[1:]) < 0)[0]
-    if falls.size != 1 or any_sign.size != 1:
-        raise MeasureError(f"{falls.size} centre crossings in the sweep "
-                           f"{freq[0] / 1e6:.3f}..{freq[-1] / 1e6:.3f} MHz, one expected")
-    k = falls[0]
+    k = centre_step(freq, response, -1)
     w = imag[k] / (imag[k] - imag[k + 1])
     return freq[k] + w * (freq[k + 1] - freq[k])
 
@@ -80,14 +91,9 @@ def inverse_centre(freq, response):
 
     inverse = 1 / response
     imag = inverse.imag
-    rises = np.nonzero((imag[:-1] < 0) & (imag[1:] >= 0) & (inverse.real[:-1] > 0))[0]
-    any_sign = np.nonzero(np.sign(imag[:-1]) * np.sign(imag[1:]) < 0)[0]
-    if rises.size != 1 or any_sign.size != 1:
-        raise MeasureError(f"{rises.size} centre crossings in the sweep "
-                           f"{freq[0] / 1e6:.3f}..{freq[-1] / 1e6:.3f} MHz, one expected")
 
     # cubic on the step coordinate, so the bracketing step is 0..1
-    k = rises[0]
+    k = centre_step(freq, inverse, +1)
     first = min(max(k - 1, 0), freq.size - 4)
     step = freq[k + 1] - freq[k]
     x = (freq[first:first + 4] - freq[k]) / step
