@@ -9,7 +9,7 @@ sys.path.insert(0, os.getcwd())
 import tuning                                    # noqa: E402
 from meas import spice                           # noqa: E402
 from meas.twotone import im3_dbc                 # noqa: E402
-from meas.waveform import MeasureError, read_wrdata  # noqa: E402
+from meas.waveform import read_wrdata                # noqa: E402
 
 SPACING = 200e3
 AMPLITUDE = 20e-3       # pp differential, each tone
@@ -50,13 +50,7 @@ def main():
     spice.run(env["dir"], "im3", deck)
     data = read_wrdata(os.path.join(env["dir"], "im3.txt"), ["time", "vout"])
     print(f"im3_dbc = {im3_dbc(data['time'], data['vout'], f1, f2, SETTLE, WINDOW):.3f}")
-    print(f"cpu_minutes = {spice.children_cpu_seconds() / 60:.3f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"im3: {error}", file=sys.stderr)
-        print(f"# cpu_minutes of the runs so far = {spice.children_cpu_seconds() / 60:.3f}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("im3", main)

@@ -123,13 +123,7 @@ def main():
     print(f"pump_mismatch_pct = {(pump['up'] - pump['dn']) / icp * 100:.3f}")
     print(f"crossover_khz = {f_c / 1e3:.3f}")
     print(f"pm_deg = {margin:.3f}")
-    print(f"cpu_minutes = {spice.children_cpu_seconds() / 60:.3f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"pll: {error}", file=sys.stderr)
-        print(f"# cpu_minutes of the runs so far = {spice.children_cpu_seconds() / 60:.3f}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("pll", main)

@@ -20,6 +20,7 @@ COUNTED = 2e-6                   # masters counted over the record's last 2 us
 SEED = 64e-6                     # differential start of each master, volts
 BIAS_NODES = ["vpre", "icgm", "itune", "icp", "ibc1", "iba", "ibs",
               "cfs1", "cfs2", "cfm1", "cfm2", "vctl"]
+BIAS_PROBES = ["v(vcm)"] + [f"v(xdut.xanalog.{node})" for node in BIAS_NODES]
 
 # The two decks run apart, because the whole IP's 700 devices at the
 # masters' short time steps cost three times both runs together. At ff_cold
@@ -32,7 +33,6 @@ OPTIONS = ".option noopiter reltol=1e-3"
 
 def bias_deck(env):
     """Whole IP from enable with the reference held, so nothing is kicked."""
-    probes = ["v(vcm)"] + [f"v(xdut.xanalog.{node})" for node in BIAS_NODES]
     return "\n".join([
         "startup bias: whole IP from enable, reference held",
         f".include {env['header']}",
@@ -53,9 +53,9 @@ def bias_deck(env):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save " + " ".join(probes),
+        "save " + " ".join(BIAS_PROBES),
         f"tran 1n {T_STOP:.4e} 0 2n",
-        "wrdata startup_bias.txt " + " ".join(probes),
+        "wrdata startup_bias.txt " + " ".join(BIAS_PROBES),
         ".endc",
         ".end",
     ])
@@ -120,12 +120,11 @@ def masters_deck(env):
 
 def bias_settling(path):
     """Slowest bias node's settling into 1% of its final value, after enable."""
-    names = ["time", "v(vcm)"] + [f"v(xdut.xanalog.{node})" for node in BIAS_NODES]
-    data = read_wrdata(path, names)
+    data = read_wrdata(path, ["time"] + BIAS_PROBES)
     t = data["time"]
     final = t > t[-1] - 0.5e-6
     worst, worst_node = 0.0, None
-    for name in names[1:]:
+    for name in BIAS_PROBES:
         x = data[name]
         settled = settle_time(t, x, np.mean(x[final]), TOLERANCE) - T_ENABLE
         if settled > worst:
@@ -156,13 +155,7 @@ def main():
         print(f"fmaster_{label}_mhz = {fmaster / 1e6:.4f}")
         print(f"osc_start_us = {t_start * 1e6:.4f}")
         print(f"# span {label} end: master amplitude {amplitude * 1e3:.2f} mV peak")
-    print(f"cpu_minutes = {spice.children_cpu_seconds() / 60:.3f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        print(f"# cpu_minutes of the runs so far = {spice.children_cpu_seconds() / 60:.3f}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("startup", main)

@@ -34,7 +34,7 @@ def header(env):
     ])
 
 
-def stimuli(env, itune, kick=True, tones=None):
+def stimuli(env, itune, kick=True, tones=None, ac=False):
     """Supply, enable, range, iref, forced itune, kick and slave input."""
     lines = [
         f"vsup vdd 0 {env['vdd']}",
@@ -52,7 +52,7 @@ def stimuli(env, itune, kick=True, tones=None):
             f"vtone2 drive t1 sin(0 {amplitude / 2} {f2})",
         ]
     else:
-        lines += ["vdrive drive 0 0"]
+        lines += ["vdrive drive 0 dc 0 ac 1" if ac else "vdrive drive 0 0"]
     lines += [
         "xin inp inn vcm drive slave_drive",
         "xout outp outn next_stage",
@@ -92,7 +92,7 @@ def slave_centres(env, fref, name="guide"):
     lines = [
         f"{name}: slave centre against the tuning current",
         header(env),
-        stimuli(env, currents[0], kick=False).replace("vdrive drive 0 0", "vdrive drive 0 dc 0 ac 1"),
+        stimuli(env, currents[0], kick=False, ac=True),
         ".control",
         "save v(outp) v(outn) v(inp) v(inn)",
         "set wr_singlescale",

@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 
 from .waveform import MeasureError
 
@@ -115,3 +116,19 @@ def children_cpu_seconds():
     """User and system seconds of every ngspice run that this process has waited for."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def bench_main(name, main):
+    """Run a command bench's main and print the CPU time of its ngspice runs.
+
+    A measurement error ends the bench with exit code 1, after the CPU time
+    spent so far as a comment, so the error stays the log's last line, which
+    signoff quotes.
+    """
+    try:
+        main()
+    except MeasureError as error:
+        print(f"# cpu_minutes of the runs so far = {children_cpu_seconds() / 60:.3f}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"cpu_minutes = {children_cpu_seconds() / 60:.3f}")
