@@ -176,12 +176,14 @@ following table lists each bench's share in that run.
 
 Runs that stop early (for example `pll` at ss_hot and
 ss_cold) are counted with the CPU time they used. CPU times of one run vary
-by up to 15% with the load of the machine: the same eight lock runs took 98.8
-CPU-minutes in the run of 2b066c6 and 83.1 in this one. The lock bench holds
+by up to 20% with the load of the machine: the same eight lock runs took 98.8
+CPU-minutes in the run of 2b066c6, 83.1 in this one and 101.8 in a run of
+3baf337, which printed the same figures and took 222.3 CPU-minutes and
+29.8 minutes of wall time in all. The lock bench holds
 its setting at ff_cold only as it stands (doc/failures.rst, F54 and F66), and
 the slowest single run (the lock run at ff_cold, 21.4 MHz) takes about
-15 minutes, so two cores need about 105 minutes of wall time for the whole
-run.
+15 minutes, so two cores need about 105 to 112 minutes of wall time for the
+whole run.
 
 ## 3 Use
 
