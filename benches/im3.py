@@ -14,7 +14,9 @@ from meas.waveform import read_wrdata                # noqa: E402
 SPACING = 200e3
 AMPLITUDE = 20e-3       # pp differential, each tone
 SETTLE = 3e-6
-WINDOW = 10e-6
+WINDOW = 5e-6           # one period of the tones' beat; at 21.4 MHz every tone and odd product lies half-way between bins
+STEP = 0.934e-9         # time-step limit in both ranges: IM3 within 0.1 dB of half this step (F68)
+RELTOL = 1e-3           # IM3 within 0.2 dB of reltol 3e-4 at every corner (F68)
 
 
 def main():
@@ -30,16 +32,14 @@ def main():
 
     # The master is kicked as in the trim runs. Left alone it starts from
     # solver residue, late at 10.7 MHz, and its overshoot falls in the window.
-    # reltol 3e-4 moves IM3 by under 0.15 dB at tt, while the trim runs keep
-    # 1e-4 because a looser one reads the master slow (F62).
     deck = "\n".join([
         "im3: slave with two tones at the locked tuning current",
         tuning.header(env),
         tuning.stimuli(env, itune, tones=(f1, f2, AMPLITUDE)),
-        ".option reltol=3e-4",
+        f".option reltol={RELTOL:g}",
         ".control",
         "save v(outp) v(outn)",
-        f"tran 0.5n {SETTLE + WINDOW} 0 {1 / (fref * 50):.4e}",
+        f"tran 0.5n {SETTLE + WINDOW:.4e} 0 {STEP:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
         "let vout = v(outp) - v(outn)",

@@ -12,16 +12,17 @@ ifbpf offset: master free-running against slave centre at a fixed tuning current
 .param tsettle = 3u
 * 21 cycles of a master at half its nominal frequency after tsettle
 .csparam tstop = {tsettle + 21 / (0.5 * fnom)}
-.csparam tmax  = {range > 0.5 ? 0.886n : 0.956n}
+.csparam tmax  = {range > 0.5 ? 1.772n : 1.912n}
 .csparam flo   = {0.6 * fnom}
 .csparam fhi   = {1.6 * fnom}
 
 * Gear integration reads the master slow by (w h)^2 / 3 at a step h. At tt
 * that lag was 0.40% at 21.4 MHz and 0.12% at 10.7 MHz under the sign-off's
-* reltol=1e-4 and a 1 ns limit, and tmax keeps it there under the looser
-* reltol, so the offset reads as before. noopiter skips a direct operating
-* point that fails after 2000 iterations.
-.option reltol=3e-3 noopiter
+* reltol=1e-4 and a 1 ns limit (F59). The trapezoidal rule's lag is a quarter
+* of gear's at the same step, so twice the step that kept gear's lag keeps it
+* here with half the time points, and the offset reads as before (F69).
+* noopiter skips a direct operating point that fails after 2000 iterations.
+.option reltol=3e-3 noopiter method=trap
 
 vsup   vdd 0 {vdd}
 xen    en                 enable_high

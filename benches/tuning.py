@@ -16,6 +16,13 @@ KICK          = 0.1e-6  # enable is high from t = 0, so the bias is settled at t
 SETTLE        = 2.0e-6  # amplitude loop ringing after the kick
 WINDOW_CYCLES = 21      # counted window, in cycles of a master at half its nominal frequency
 
+# Gear reads the master slow by (w h)^2 / 3 at a step h. The trim runs take
+# reltol 1e-3 with the step limits of the offset bench's master, which keep
+# that lag as under the sign-off's 1e-4 and a 1 ns limit: the last trim run
+# of every corner and range read within +155 ppm of it, at half the CPU (F67).
+RELTOL = 1e-3
+STEP_LIMIT = {0: 0.956e-9, 1: 0.886e-9}   # by range
+
 # trim guide currents
 GUIDE_LOW        = 4e-6
 GUIDE_POINTS     = 5
@@ -70,9 +77,10 @@ def master_frequency(env, itune, name):
         f"{name}: master at itune = {itune:.4e} A",
         header(env),
         stimuli(env, itune),
+        f".option reltol={RELTOL:g}",
         ".control",
         "save v(m1p) v(m1n)",
-        f"tran 0.5n {t_end:.6e} 0 1n",
+        f"tran 0.5n {t_end:.6e} 0 {STEP_LIMIT[env['range']]:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "let vm = v(m1p) - v(m1n)",
@@ -105,7 +113,7 @@ def slave_centres(env, fref, name="guide"):
             "let h = (v(outp) - v(outn)) / (v(inp) - v(inn))",
             f"wrdata {name}{index}.txt h",
         ]
-    lines += ["rusage all", ".endc", ".end"]
+    lines += [".endc", ".end"]
     spice.run(env["dir"], name, "\n".join(lines))
 
     centres = []

@@ -467,3 +467,47 @@ ff_cold, 10.7 MHz run stopped with "timestep too small" at 8.22 us, and the
 ff_cold, 21.4 MHz centre error moved from 1.29% to 1.39%. reltol 3e-4 thus
 holds at ff_cold only as the deck stands, and the CI budget is not met
 (ci_budget in ``signoff/pending``).
+
+F67. xtrtol 7 in the lock deck at reltol 3e-4 (F55 had tried it only on the
+first 2.5 us at tt): all eight runs stopped with "timestep too small", at
+1.57 us (tt, 21.4 MHz) to 9.72 us (ss_hot, 10.7 MHz). The lock deck stays at
+the trtol of 1 that d_cosim imposes.
+
+F68. Trim and im3 decks, rerun from the full run of 3baf337 (schematic,
+every corner and range). The trim runs' master read -1000 ppm at reltol 1e-3
+(F62) because of the gear lag at the 1 ns limit: with reltol 1e-3 and the
+offset bench's limits (0.886 ns at 21.4 MHz, 0.956 ns at 10.7 MHz) the last
+trim run of every corner and range read -15 to +155 ppm from reltol 1e-4,
+in 32 to 37 CPU-seconds where the tt, 21.4 MHz run took 71; reltol 3e-3
+read up to -301 ppm. The trim runs now take 1e-3 with those limits.
+The im3 figure had not converged in the time step at 10.7 MHz, where the
+limit was 1/(50 fref) = 1.87 ns. IM3 at tt, reltol 1e-3, against the limit:
+
+============  ========  ========  ========  ========
+range         3.74 ns   1.87 ns   0.93 ns   0.47 ns
+============  ========  ========  ========  ========
+10.7 MHz      -44.20    -43.33    -42.81    -42.71
+21.4 MHz      not run   -44.27    -42.74    -42.63
+============  ========  ========  ========  ========
+
+The old limits were 1.87 ns at 10.7 MHz and 0.93 ns at 21.4 MHz. The sign-off's
+figure at 10.7 MHz was thus 0.4 to 0.6 dB optimistic at every corner
+(ff_cold -31.89 against -31.31 dBc at 0.93 ns). The im3 deck now runs both
+ranges at 0.934 ns with reltol 1e-3 (within 0.2 dB of 3e-4 at every corner
+and the same step), and reads one 5 us beat period in place of two: the
+tones and their odd products lie half-way between the bins of a 5 us
+window at 21.4 MHz, which ``meas.twotone.tone_levels`` now reads by exact
+Fourier sums, and 3 to 8 us read within 0.02 dB of 3 to 13 us at every
+corner. The largest component off that grid at the slave's output is 59 dB
+below a tone.
+
+F69. The offset deck's master ran at gear's step limit (F59): 5,889 time
+points and 28.7 CPU-seconds of 5.0 us at tt, 21.4 MHz. The trapezoidal rule's
+frequency lag is a quarter of gear's at the same step: at 0.886 ns it read
+the master 0.304% faster than gear did, as gear did at 0.443 ns. At twice the
+step (1.772 ns and 1.912 ns) it reads as gear did before, with 2,827 time
+points; over the 30 mismatch samples the offset's mean moved by -0.002 and
+-0.012 points and its sigma by under 0.002, no sample by more than 0.037,
+and the same five samples have no master in each range. The bench took 20.9
+CPU-minutes in place of 30.0. Trapezoidal integration at 0.886 ns would
+remove three quarters of the lag of F59 for a quarter more CPU than gear's.

@@ -7,20 +7,34 @@ from .waveform import MeasureError, resample
 
 
 def tone_levels(t, v, start, length, freqs, points=4096):
-    """Amplitudes of v at freqs, from a rectangular FFT of exactly length s."""
+    """Amplitudes of v at freqs, from a rectangular record of exactly length s.
+
+    Each level is the record's Fourier sum at that exact frequency. Over a
+    rectangular window, a component at f adds nothing to the sum at g when
+    (f - g) and (f + g) are whole multiples of 1 / length, its negative-
+    frequency image included. That holds for every pair when all f * length
+    are whole numbers (FFT bins) or all are half-way between them (the two
+    tones 200 kHz apart round 21.4 MHz in a 5 us window, with all their
+    odd-order products). A component off that grid, such as a harmonic on a
+    whole bin, leaks into a half-way sum as 1 / (pi d) at a distance of d bins.
+    """
     step = length / points
     grid, samples = resample(t, v, start, start + length - step / 2, step)
     if grid.size != points:
         raise MeasureError(f"resampled {grid.size} points, expected {points}")
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / points
-    levels = []
-    for f in freqs:
-        bin_f = f * length
-        k = int(round(bin_f))
-        if abs(bin_f - k) > 1e-6 or not 0 < k < spectrum.size:
-            raise MeasureError(f"{f / 1e6:.4f} MHz is not on the FFT grid of a {length * 1e6:.3f} us window")
-        levels.append(spectrum[k])
-    return np.array(levels)
+    freqs = np.asarray(freqs, dtype=float)
+    cycles = freqs * length
+    if np.any(freqs <= 0) or np.any(freqs >= 0.5 / step):
+        raise MeasureError("a frequency lies outside the record's band")
+    for a in cycles:
+        for b in cycles:
+            for pair in (a - b, a + b):
+                if abs(pair - round(pair)) > 1e-6:
+                    raise MeasureError(f"{a / length / 1e6:.4f} and {b / length / 1e6:.4f} MHz are not "
+                                       f"orthogonal on the grid of a {length * 1e6:.3f} us window")
+    phase = 2 * np.pi * np.outer(freqs, grid - start)
+    centred = samples - samples.mean()
+    return np.abs(np.exp(-1j * phase) @ centred) * 2 / points
 
 
 def im3_dbc(t, v, f1, f2, start, length, points=4096):

@@ -213,11 +213,35 @@ def test_im3_takes_the_worse_product(lo_db, hi_db):
     assert im3_dbc(t, v, f1, f2, 2e-6, length) == pytest.approx(-50.0, abs=0.2)
 
 
+@pytest.mark.parametrize("f1,f2,length", [
+    (21.3e6, 21.5e6, 10e-6),     # whole bins
+    (21.3e6, 21.5e6, 5e-6),      # every frequency half-way between bins
+    (10.6e6, 10.8e6, 5e-6),      # whole bins
+])
+def test_im3_reads_tones_on_and_between_bins(f1, f2, length):
+    t = np.linspace(0, 3e-6 + length, 200001)
+    a = 10e-3
+    v = a * np.sin(2 * np.pi * f1 * t) + 0.7 * a * np.sin(2 * np.pi * f2 * t + 1.0) \
+        + a * 10 ** (-47 / 20) * np.sin(2 * np.pi * (2 * f1 - f2) * t + 2.0) \
+        + a * 10 ** (-60 / 20) * np.sin(2 * np.pi * (2 * f2 - f1) * t + 0.5) \
+        + 0.01 * a * np.sin(2 * np.pi * (f1 + f2) * t)   # an even product 27 dB above the slave's
+    # worse product against the weaker tone: -47 dB + 3.1 dB
+    assert im3_dbc(t, v, f1, f2, 3e-6, length) == pytest.approx(-47 - 20 * np.log10(0.7), abs=0.1)
+
+
 def test_im3_refuses_tones_off_the_grid():
+    # 21.35 MHz lies between bins of a 10 us window and 21.5 MHz on one
     t = np.linspace(0, 12e-6, 120001)
     v = np.sin(2 * np.pi * 21.35e6 * t)
     with pytest.raises(MeasureError, match="grid"):
-        im3_dbc(t, v, 21.35e6, 21.55e6, 1e-6, 10e-6)
+        im3_dbc(t, v, 21.35e6, 21.5e6, 1e-6, 10e-6)
+
+
+def test_im3_refuses_a_short_record():
+    t = np.linspace(0, 6e-6, 60001)
+    v = np.sin(2 * np.pi * 21.3e6 * t)
+    with pytest.raises(MeasureError):
+        im3_dbc(t, v, 21.3e6, 21.5e6, 3e-6, 5e-6)
 
 
 # ---------------------------------------------------------------- loops
