@@ -6,6 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 RANGE   ?= 1
 
+# At most four runs at once. On an 8-core machine, eight copies of the same
+# lock run each took 25% more CPU time than one alone, and four took none more.
+JOBS    ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 .PHONY: all test deps unit signoff lock block rtl rebuild core clean
 
 all: rebuild
@@ -38,7 +42,7 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: rebuild
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@set -e; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config; done
 
 # main job: the whole IP locking at one corner
 lock: build/tune_ctrl/tune_ctrl.vvp

@@ -511,3 +511,19 @@ points; over the 30 mismatch samples the offset's mean moved by -0.002 and
 and the same five samples have no master in each range. The bench took 20.9
 CPU-minutes in place of 30.0. Trapezoidal integration at 0.886 ns would
 remove three quarters of the lag of F59 for a quarter more CPU than gear's.
+
+F70. chgtol 1e-13 in the lock deck, at reltol 3e-4. The kit cells' internal
+nodes hold a few femtocoulombs, so the default 1e-14 sets their truncation
+tolerance, while the integrator capacitors hold more than 1e-13 C. On the
+first 1.5 us at tt, 21.4 MHz it cut the time points from 8,580 to 3,992
+(3e-14 gave 6,096; 1e-12 changed the controller's course and ended at
+17.9 uA where the others were at 9.5 uA). Over all corners and ranges six runs
+stopped with "timestep too small" between 2.34 us and 10.05 us, and the tt,
+10.7 MHz run ended at 9.08 MHz. The lock deck keeps the default chgtol.
+
+F71. CPU time depends on how many runs share this 8-core machine: the first
+1.5 us of the tt, 21.4 MHz lock run took 111 s alone, 100 s to 111 s as one
+of two, 103 s to 116 s as one of four and 126 s to 159 s as one of eight,
+with the same time points. The eight lock runs took 83.1, 101.8 and 111.7
+CPU-minutes in three full runs with every figure equal. The sign-off now runs
+at most four runs at once (JOBS in the Makefile).
