@@ -527,3 +527,5 @@ of two, 103 s to 116 s as one of four and 126 s to 159 s as one of eight,
 with the same time points. The eight lock runs took 83.1, 101.8 and 111.7
 CPU-minutes in three full runs with every figure equal. The sign-off now runs
 at most four runs at once (JOBS in the Makefile).
+The full run of 51af129 took 176.2 CPU-minutes and 45.4 minutes of wall
+time, and the own row ci_budget left ``signoff/pending``.

@@ -56,7 +56,7 @@ schematic, with estimated wire loads, and no block is drawn yet. The top cell
 netlist in ngspice's d_cosim (Icarus), with a kit buffer on every bridge; the
 PFD stays at transistor level, and tune_ctrl at transistor level keeps its
 own block bench. Unless a figure says otherwise, it comes from one full
-sign-off run (`.ci/run` in a clean clone with an empty HOME, commit 25c984d,
+sign-off run (`.ci/run` in a clean clone with an empty HOME, commit 51af129,
 all four corners, both ranges), and all figures are from the schematic. The
 run ended SIGNOFF OPEN, and `signoff/pending` lists each row that is not met,
 with its reason.
@@ -71,14 +71,14 @@ The following table lists the main figures at the typical corner.
 | Supply current, locked | mA | 0.495 | 0.367 | 1.2 at most (21.4 MHz) | `lock`, tt |
 | Tuning current at lock | uA | 11.85 (1.25 of the constant-gm current) | 11.30 (1.20) | 0.55 to 1.9 of it | `lock`, tt |
 | Master amplitude at lock, peak differential | mV | 39.9 | 38.3 | | `lock`, tt |
-| IM3, two tones 200 kHz apart, 20 mV pp each | dBc | -42.8 | -43.3 | -40 at most | `im3`, tt |
-| Tuning-loop phase margin | deg | 55.3 at 917 kHz | 55.2 at 463 kHz | 45 at least | `pll`, tt |
+| IM3, two tones 200 kHz apart, 20 mV pp each | dBc | -42.9 | -42.8 | -40 at most | `im3`, tt |
+| Tuning-loop phase margin | deg | 55.3 at 915 kHz | 55.2 at 463 kHz | 45 at least | `pll`, tt |
 | Common-mode loop phase margins | deg | 63.8 to 107.2 | 51.1 to 72.2 | 45 at least | `stability`, tt |
 | Amplitude loop margin, low and high span end | deg | 16.8, 10.0 | 16.4, 12.6 | 45 at least | `stability`, tt |
 | Master from a 64 uV seed to 90% amplitude, low and high span end | us | 0.67, 0.41 | 1.35, 0.77 | 2 at most | `startup`, tt |
 | Bias settling after enable | us | 1.06 | 1.17 | 1 at most | `startup`, tt |
-| Master-to-slave offset, nominal circuit | % | -0.92 | -0.59 | -3 to 3 (3 sigma) | `offset`, tt, no mismatch |
-| CPU time of the lock run, one thread | min | 13.3 | 8.3 | 10 | `lock`, tt |
+| Master-to-slave offset, nominal circuit | % | -0.93 | -0.60 | -3 to 3 (3 sigma) | `offset`, tt, no mismatch |
+| CPU time of the lock run, one thread | min | 15.2 | 9.9 | 10 | `lock`, tt |
 
 The frequencies are counted from zero crossings. The slave's centre is taken
 where the phase of its response passes through zero in the lock bench's
@@ -86,14 +86,15 @@ ring-down, and where the imaginary part of the inverse response does in the
 offset bench (`meas/frequency.py`). The forced-current benches run at 0.55
 and 1.9 of each corner's own constant-gm current, and the `im3` and `pll`
 benches at the current that the trim search finds for the reference, each
-printed with the frequency counted there (11.90 uA and 21.401 MHz at tt,
+printed with the frequency counted there (11.89 uA and 21.400 MHz at tt,
 21.4 MHz). The nominal offsets come from
 `signoff sim signoff/ifbpf.toml offset --corner tt --at range=R --samples 0`
 on the same benches. They carry the gear integration's phase lag of the
 master, which reads it 0.40% slow at 21.4 MHz and 0.12% slow at 10.7 MHz
-(doc/failures.rst, F59). The 30-sample mismatch run has a dead master in 5
+(doc/failures.rst, F59); the bench integrates the master by the trapezoidal
+rule at twice gear's step, which keeps that lag (F69). The 30-sample mismatch run has a dead master in 5
 samples in each range, so the row is not measured, and the 25 live samples
-give -1.09% (sigma 0.43%) at 21.4 MHz and -0.81% (sigma 0.54%) at 10.7 MHz.
+give -1.10% (sigma 0.43%) at 21.4 MHz and -0.81% (sigma 0.54%) at 10.7 MHz.
 
 The amplitude-loop margin is read from the envelope after a charge step that
 now lands on the master's first positive peak after 4 us. At a fixed time
@@ -108,14 +109,14 @@ and master amplitude are not printed.
 
 | Corner | Range | Locked | Tuning current | Of the constant-gm current | Lock time | Centre error | Q | Master amplitude | CPU time |
 |--------|-------|--------|----------------|-----------------------------|-----------|--------------|---|------------------|----------|
-| tt | 21.4 MHz | yes | 11.85 uA | 1.25 | 3.03 us | 0.82% | 9.54 | 39.9 mV | 13.3 min |
-| tt | 10.7 MHz | yes | 11.30 uA | 1.20 | 4.11 us | 0.78% | 9.41 | 38.3 mV | 8.3 min |
-| ff_cold | 21.4 MHz | yes | 5.96 uA | 0.67 | 6.77 us | 1.29% | 11.74 | 33.5 mV | 14.9 min |
-| ff_cold | 10.7 MHz | yes | 5.74 uA | 0.65 | 7.48 us | 0.91% | 11.39 | 26.4 mV | 9.5 min |
-| ss_cold | 21.4 MHz | no, 21.04 MHz | | | | | | | 12.5 min |
-| ss_cold | 10.7 MHz | no, 10.66 MHz | | | | | | | 7.4 min |
-| ss_hot | 21.4 MHz | no, 20.18 MHz | | | | | | | 11.0 min |
-| ss_hot | 10.7 MHz | no, 10.33 MHz | | | | | | | 6.2 min |
+| tt | 21.4 MHz | yes | 11.85 uA | 1.25 | 3.03 us | 0.82% | 9.54 | 39.9 mV | 15.2 min |
+| tt | 10.7 MHz | yes | 11.30 uA | 1.20 | 4.11 us | 0.78% | 9.41 | 38.3 mV | 9.9 min |
+| ff_cold | 21.4 MHz | yes | 5.96 uA | 0.67 | 6.77 us | 1.29% | 11.74 | 33.5 mV | 17.0 min |
+| ff_cold | 10.7 MHz | yes | 5.74 uA | 0.65 | 7.48 us | 0.91% | 11.39 | 26.4 mV | 11.0 min |
+| ss_cold | 21.4 MHz | no, 21.04 MHz | | | | | | | 14.4 min |
+| ss_cold | 10.7 MHz | no, 10.66 MHz | | | | | | | 8.5 min |
+| ss_hot | 21.4 MHz | no, 20.18 MHz | | | | | | | 12.9 min |
+| ss_hot | 10.7 MHz | no, 10.33 MHz | | | | | | | 7.1 min |
 
 At ss_hot and ss_cold the lock point lies above the V-to-I ceiling, because
 the constant-gm current does not track the core: the trim search puts it at
@@ -130,7 +131,9 @@ from ngspice's analysis time, were higher), with the lock bench at reltol
 3e-4 (F54).
 
 IM3 at the counted trim current runs from -54.6 dBc (ss_hot, 21.4 MHz) to -30.1 dBc
-(ff_cold, 21.4 MHz), and the tuning-loop margin from 43.2 deg (ff_cold,
+(ff_cold, 21.4 MHz). At 10.7 MHz it reads 0.43 dB to 0.64 dB higher than in
+earlier runs, because the im3 bench's time step there was too long for IM3 to
+converge (F68). The tuning-loop margin from 43.2 deg (ff_cold,
 10.7 MHz) to 55.3 deg; at ss_hot and ss_cold the `pll` bench finds no
 control voltage for the trimmed current. The amplitude loop misses its margin
 at every corner (6.4 deg to 24.1 deg where it settles, and 70.4 deg at the
@@ -157,33 +160,34 @@ bench.
 
 ### 2.1 Sign-off cost
 
-The full run took 207.6 CPU-minutes and 28.0 minutes of wall time on
-8 cores, against a budget of 200 CPU-minutes, so the budget is not met yet
-(`signoff/pending`, ci_budget). Every deck prints the CPU time of its own
-ngspice process, and every command bench that of the runs it made. The
-following table lists each bench's share in that run.
+The full run took 176.2 CPU-minutes and 45.4 minutes of wall time, with
+at most four runs at once on an 8-core machine, within the budget of 200
+CPU-minutes. Every deck prints the CPU time of its own ngspice process, and
+every command bench that of the runs it made. The following table lists each
+bench's share in that run.
 
 | Bench | Runs | CPU-minutes | Settings that differ from the sign-off's |
 |-------|------|-------------|-------------------------------------------|
-| `lock` | 8 | 83.1 | reltol 3e-4; ngspice holds trtol at 1 while d_cosim is in |
-| `im3` | 8 | 37.9 | noopiter; trim guided by the slave's AC centre (2 master runs); two-tone run at reltol 3e-4 |
-| `offset` | 60 | 31.9 | reltol 3e-3 with a 0.886 ns and 0.956 ns step limit, noopiter, AC at 100 points a decade |
-| `pll` | 8 | 25.3 | noopiter; trim as in `im3`; oscillator gain from the trim's runs |
-| `stability` | 8 | 16.5 | reltol 1e-3, noopiter, xtrtol 7; charge step on the master's peak |
-| `startup` | 8 | 10.0 | bias and masters as two decks, reltol 1e-3, noopiter |
-| `flow` | 1 | 2.0 | |
-| `logic`, fault, unit tests, builds and the sign-off itself | | 0.8 | |
+| `lock` | 8 | 96.0 | reltol 3e-4; ngspice holds trtol at 1 while d_cosim is in |
+| `im3` | 8 | 20.5 | noopiter; trim guided by the slave's AC centre (2 master runs at reltol 1e-3, 0.886 ns and 0.956 ns step limits); two-tone run at reltol 1e-3 and 0.934 ns over one 5 us beat period |
+| `offset` | 60 | 19.9 | trapezoidal rule, reltol 3e-3, 1.772 ns and 1.912 ns step limits, noopiter, AC at 100 points a decade |
+| `stability` | 8 | 13.6 | reltol 1e-3, noopiter, xtrtol 7; charge step on the master's peak |
+| `pll` | 8 | 12.6 | noopiter; trim as in `im3`; oscillator gain from the trim's runs |
+| `startup` | 8 | 10.5 | bias and masters as two decks, reltol 1e-3, noopiter |
+| `flow` | 1 | 2.2 | |
+| `logic`, fault, unit tests, builds and the sign-off itself | | 0.9 | |
 
-Runs that stop early (for example `pll` at ss_hot and
-ss_cold) are counted with the CPU time they used. CPU times of one run vary
-by up to 20% with the load of the machine: the same eight lock runs took 98.8
-CPU-minutes in the run of 2b066c6, 83.1 in this one and 101.8 in a run of
-3baf337, which printed the same figures and took 222.3 CPU-minutes and
-29.8 minutes of wall time in all. The lock bench holds
-its setting at ff_cold only as it stands (doc/failures.rst, F54 and F66), and
-the slowest single run (the lock run at ff_cold, 21.4 MHz) takes about
-15 minutes, so two cores need about 105 to 112 minutes of wall time for the
-whole run.
+Runs that stop early (for example `pll` at ss_hot and ss_cold) are counted
+with the CPU time they used. The CPU time of a run depends on how many runs
+share the machine: the first 1.5 us of the tt, 21.4 MHz lock run took 111 s
+alone, 103 s to 116 s as one of four and 126 s to 159 s as one of eight (F71).
+With eight at once, the same benches took 202.9 CPU-minutes and 27.5 minutes
+of wall time in the run of bff5b04, so the Makefile runs at most four (JOBS).
+The same eight lock runs also varied from 83.1 to 111.7 CPU-minutes between
+earlier full runs with equal figures. The lock bench holds its setting at
+ff_cold only as it stands (doc/failures.rst, F54, F66, F67 and F70), and the
+slowest single run (the lock run at ff_cold, 21.4 MHz) takes about 17
+minutes, so two cores need about 90 minutes of wall time for the whole run.
 
 ## 3 Use
 
