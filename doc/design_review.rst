@@ -139,9 +139,8 @@ Each was checked against the design as built.
 ===================================================
 
 The landed netlists and benches of the first whole circuit were reviewed, and
-each finding below was measured on the circuit as landed. Findings fixed by
-the circuit redesign are brought by the issue "Core by construction, and
-corners and mismatch closed on the schematic"; those rows name it as later.
+each finding below was measured on the circuit as landed. Findings that the
+circuit redesign fixes name their fix and cover as later.
 
 .. list-table::
    :header-rows: 1
@@ -239,8 +238,8 @@ corners and mismatch closed on the schematic"; those rows name it as later.
      - the constant-gm current does not track the core, so the lock point
        lies at the V-to-I ceiling at ss_cold and beyond it at ss_hot
      - high
-     - later: the reference built from the unit's own devices in weak
-       inversion
+     - later: the reference built from the unit's own devices at the
+       unit's current density, with the unit's rppd
      - later: ``span_low_pct`` and ``span_high_pct`` of the ``lock`` bench at
        every corner in both ranges
 
@@ -248,7 +247,8 @@ corners and mismatch closed on the schematic"; those rows name it as later.
 ===============================================
 
 The benches that count frequencies from crossings were reviewed on the landed
-netlists. The finding below is fixed.
+netlists. RV13 is fixed, and the others wait for the circuit redesign or
+for the model and the placed controller.
 
 .. list-table::
    :header-rows: 1
@@ -273,3 +273,95 @@ netlists. The finding below is fixed.
        cells with matching port counts, holds no XSPICE device, and
        instances ``tune_ctrl``); ``lock`` and ``startup`` benches on
        ``ifbpf_cosim``
+   * - RV14
+     - the flow places a netlist synthesised from the RTL by itself, which
+       no bench runs; the whole-IP runs and the logic bench use another
+     - low
+     - later: the flow bench runs the logic bench's checks on the flow's
+       final netlist
+     - later: a failures figure of the ``flow`` bench
+   * - RV15
+     - no bench prints noise; a review run gave 201 nV/rtHz at f0 and
+       235 uVrms in the 3 dB band at tt, 21.4 MHz, about 30 dB below one
+       20 mV pp tone
+     - medium
+     - later: a noise bench (``.noise`` without KLU, rppd noise checked) at
+       every corner, and the redesign keeps or lowers the noise
+     - later: own noise rows at every corner in both ranges
+   * - RV16
+     - at ss_hot, 10.7 MHz the kick gives the master 2 mV that decays, and
+       the master grows only from 4 us out of the solver's noise
+     - high
+     - later: the negative-g pair above threshold at every corner and span
+       end before the kick, kick after bias and tuning current settle
+     - later: master amplitude one microsecond after the kick, printed by
+       the ``lock`` bench at every corner
+   * - RV17
+     - Gm2's pair at the lock current runs at gm/Id 26 (33 mV overdrive) at
+       ff_cold, so IM3 is -30.1 dBc there, while only 0.49 mA of the 1.2 mA
+       is used
+     - high
+     - later: overdrive and degeneration chosen together at the smallest
+       lock current, the headroom set at the largest
+     - later: ``intermodulation`` at every corner in both ranges; gm/Id and
+       overdrive printed by the core bench
+
+5 Findings of the review of the changed plan
+============================================
+
+One reviewer read the changed plan against the specification and the
+earlier findings, by hand calculation. Every finding below changes the plan,
+and the circuit redesign carries the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV18
+     - the largest current is at ss_hot, where an overdrive of 0.12 V at
+       ff_cold grows to 0.32 V to 0.40 V and leaves the tail 0.12 V to
+       0.20 V against the 0.22 V it needs at 1.08 V
+     - high
+     - later: ff_cold overdrive from the im3 bench (about 0.08 V to 0.09 V),
+       pair sized at the ss_hot span top (at most about 0.28 V)
+     - later: overdrive and tail margin of the core bench at every corner and
+       span end
+   * - RV19
+     - an NMOS cascode gated from vdd keeps Vth less 0.28 V of margin, about
+       0.1 V at ss_cold and triode at ff_cold's span floor, so the loss it
+       removes follows the corner
+     - high
+     - later: the cascode gate from a replica at Vdsat plus 0.1 V, or a
+       longer pair where both do not fit
+     - later: both margins of the core bench at four corners and both span
+       ends; the net damping spread
+   * - RV20
+     - with G near the square root of current the lock factor needs 0.57 to
+       1.72, and 3.7:1 with 10% inside each end, against the converter's
+       0.55 to 1.9
+     - high
+     - later: the converter spans about 0.5 to 2.1, its headroom at 2.1
+       checked at ss_hot
+     - later: ``span_low_pct`` and ``span_high_pct`` of the ``lock`` bench at
+       every corner in both ranges
+   * - RV21
+     - one detector stage with a gain of 10 swings 180 mV a side at ss_hot
+       and keeps a gain of about 7, so the loop reads low and the pull
+       reaches 0.66% to 0.87% against 0.6%
+     - medium
+     - later: two level-shifted, resistor-loaded stages of about 3.3, the
+       overdrive replica through an identical stage
+     - later: amplitude and pull printed by the ``lock`` bench at every
+       corner
+   * - RV22
+     - loads held to 0.28 V cannot follow a pair whose gm/Id falls to about 9,
+       so the output noise rises by about 1.6 dB at tt and 2.5 dB at ss_hot
+     - medium
+     - later: the lower overdrive of RV18 and Cint about 1.2 times larger,
+       with G and the core current scaled with it
+     - later: the noise bench at every corner
