@@ -43,18 +43,19 @@ xdut vdd 0 inp inn outp outn vcm ref en range iref lock ifbpf_cosim
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.xanalog.m1p) v(xdut.xanalog.m1n) v(xdut.mclk) v(xdut.xanalog.vctl) v(en) v(stp) i(vsup) @n.xdut.xanalog.xcore.xdiode.nsg13_lv_nmos[ids] @n.xdut.xanalog.xcgm.xmpo.nsg13_lv_pmos[ids]
+save v(outp) v(outn) v(xdut.xanalog.m1p) v(xdut.xanalog.m1n) v(xdut.mclk) v(xdut.kick) v(xdut.xanalog.vctl) v(en) v(stp) i(vsup) @n.xdut.xanalog.xcore.xdiode.nsg13_lv_nmos[ids] @n.xdut.xanalog.xcgm.xmpo.nsg13_lv_pmos[ids]
 tran 0.5n $&tstop 0 1n
 let vout  = v(outp) - v(outn)
 let vm    = v(xdut.xanalog.m1p) - v(xdut.xanalog.m1n)
 let mclk  = v(xdut.mclk)
+let kick  = v(xdut.kick)
 let vctl  = v(xdut.xanalog.vctl)
 let step  = v(stp)
 let enable = v(en)
 let idd   = -i(vsup)
 let itune = @n.xdut.xanalog.xcore.xdiode.nsg13_lv_nmos[ids]
 let icgm  = -@n.xdut.xanalog.xcgm.xmpo.nsg13_lv_pmos[ids]
-wrdata lock.txt vout vm mclk vctl step enable idd itune icgm
+wrdata lock.txt vout vm mclk kick vctl step enable idd itune icgm
 rusage all
 shell sh $ROOT/benches/cpu_seconds.sh
 .endc

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 from meas.frequency import counted_frequency         # noqa: E402
-from meas.lock import lock_time                       # noqa: E402
+from meas.lock import amplitude_after, lock_time      # noqa: E402
 from meas.ringdown import fit_ringdown                # noqa: E402
 from meas.spice import cpu_seconds, refuse_unknowns      # noqa: E402
 from meas.waveform import (MeasureError, crossings, read_wrdata,  # noqa: E402
@@ -20,7 +20,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     fref = 10.7e6 * (1 + int(float(os.environ["SIGNOFF_RANGE"])))
     data = read_wrdata(os.path.join(run, "lock.txt"),
-                       ["time", "vout", "vm", "mclk", "vctl", "step", "enable", "idd", "itune", "icgm"])
+                       ["time", "vout", "vm", "mclk", "kick", "vctl", "step", "enable", "idd", "itune", "icgm"])
     t = data["time"]
 
     # the sequencer's logic runs in Icarus, which logs any unknown output
@@ -35,6 +35,13 @@ def main():
         raise MeasureError("enable or input steps not found once each")
     t_en, t_up, t_down = t_en[0], steps_up[0] - 1e-9, steps_down[0] - 1e-9
     gap = t_down - t_up
+
+    # master one microsecond after the controller's kick
+    kicks = crossings(t, data["kick"], vdd / 2, "rise")
+    if kicks.size < 1:
+        raise MeasureError("the controller never kicked the master")
+    print(f"kick_us = {kicks[0] * 1e6:.4f}")
+    print(f"kick_amp_mv = {amplitude_after(t, data['vm'], kicks[0] + 1e-6, 1 / fref) * 1e3:.3f}")
 
     # lock
     edges = crossings(t, data["mclk"], vdd / 2, "rise")

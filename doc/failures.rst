@@ -529,3 +529,40 @@ CPU-minutes in three full runs with every figure equal. The sign-off now runs
 at most four runs at once (JOBS in the Makefile).
 The full run of 51af129 took 176.2 CPU-minutes and 45.4 minutes of wall
 time, and the own row ci_budget left ``signoff/pending``.
+
+3 Circuit redesign
+==================
+
+F72. With a save list in its control block the noise deck printed "no data
+saved for Noise analysis; analysis not run" and then "Too many iterations
+without convergence", because the list left out the noise vectors. The noise
+deck saves every node; the whole deck takes about 2 s.
+
+F73. ngspice rejects .noise under KLU ("Noise simulation is not (yet)
+supported with 'option KLU'"). Sparse 1.3 is this build's default, and the
+noise deck names ``.option sparse`` so that no header can select KLU for it.
+
+F74. The noise bench's first passband reader took the largest point of the
+sweep, which read a biquad's peak 0.09% low at 500 points a decade; its unit
+test caught it. The peak and the noise density at the centre are now read
+from a parabola through the largest point and its neighbours.
+
+F75. The core bench's first cut read node 1's admittance with Gq's tails off
+but reused the node-2 sweep taken with Gq on. Every Y entry depends on both
+probe sweeps, so Gq came out at -6.9% of G and varied with frequency. Both
+probe sweeps are now repeated with Gq off.
+
+F76. ``$ROOT`` is set only in plain decks, so ``shell sh
+$ROOT/benches/cpu_seconds.sh`` in a command bench's deck failed with "ROOT:
+no such variable". Command benches take their CPU time from
+``spice.bench_main``.
+
+F77. The core bench solves 14 operating points a run, because ngspice solves
+one before every ``ac``; each needs dynamic gmin stepping. Without noopiter
+each first ran the full direct Newton iterations, and the ss_cold, 21.4 MHz
+run took 56 s in place of 22 s; nodesets at the common mode did not help
+(67 s). The bench sets noopiter.
+
+F78. At 100 points a decade the 3 dB points read Q 3.4% low at ss_cold,
+21.4 MHz, high span end (11.40 against 11.79), so the core bench sweeps at
+400 points a decade.

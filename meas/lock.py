@@ -46,3 +46,15 @@ def lock_time(edges, fref, t_current, current, t_enable, t_stop,
     judged = (t_current >= t_enable) & (t_current <= t_stop)
     t_curr = settle_time(t_current[judged], current[judged], final, current_tol)
     return max(t_freq, t_curr) - t_enable, final
+
+
+def amplitude_after(t, v, time, period):
+    """Peak of |v| over the one period that ends at time."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if period <= 0 or time - period < t[0] or time > t[-1]:
+        raise MeasureError(f"no record over {time - period:.4g}..{time:.4g} s")
+    inside = (t >= time - period) & (t <= time)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError("too few samples in the amplitude window")
+    return float(np.max(np.abs(v[inside])))

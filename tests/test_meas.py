@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from meas.loop import phase_margin, pll_loop_gain, series_rc_shunt_c
-from meas.lock import lock_time
+from meas.lock import amplitude_after, lock_time
 from meas.overshoot import margin_from_damping, step_margin
 from meas.ringdown import fit_ringdown
 from meas.twotone import im3_dbc
@@ -191,6 +191,18 @@ def test_lock_time_takes_the_later_condition(t_freq, t_current):
     t_lock, final = lock_time(edges, 21.4e6, tc, current, 0.1e-6, 9e-6, (8e-6, 9e-6))
     assert t_lock == pytest.approx(max(t_freq, t_current) - 0.1e-6, abs=0.06e-6)
     assert final == pytest.approx(10.05e-6)
+
+
+def test_amplitude_after_reads_the_period_before_the_time():
+    t = np.linspace(0, 3e-6, 30001)
+    envelope = np.where(t < 1e-6, 5e-3, 40e-3)
+    v = envelope * np.sin(2 * np.pi * 21.4e6 * t)
+    assert amplitude_after(t, v, 2e-6, 1 / 21.4e6) == pytest.approx(40e-3, rel=0.01)
+    assert amplitude_after(t, v, 0.9e-6, 1 / 21.4e6) == pytest.approx(5e-3, rel=0.01)
+    with pytest.raises(MeasureError):
+        amplitude_after(t, v, 3.5e-6, 1 / 21.4e6)
+    with pytest.raises(MeasureError):
+        amplitude_after(t[:3], v[:3], 1e-10, 1e-10)
 
 
 def test_lock_time_refuses_an_unlocked_or_silent_master():
