@@ -56,7 +56,7 @@ schematic, with estimated wire loads, and no block is drawn yet. The top cell
 netlist in ngspice's d_cosim (Icarus), with a kit buffer on every bridge; the
 PFD stays at transistor level, and tune_ctrl at transistor level keeps its
 own block bench. Unless a figure says otherwise, it comes from one full
-sign-off run (`.ci/run` in a clean clone with an empty HOME, commit 51af129,
+sign-off run (`.ci/run` in a clean clone with an empty HOME, commit d732a8a,
 all four corners, both ranges), and all figures are from the schematic. The
 run ended SIGNOFF OPEN, and `signoff/pending` lists each row that is not met,
 with its reason.
@@ -78,7 +78,13 @@ The following table lists the main figures at the typical corner.
 | Master from a 64 uV seed to 90% amplitude, low and high span end | us | 0.67, 0.41 | 1.35, 0.77 | 2 at most | `startup`, tt |
 | Bias settling after enable | us | 1.06 | 1.17 | 1 at most | `startup`, tt |
 | Master-to-slave offset, nominal circuit | % | -0.93 | -0.60 | -3 to 3 (3 sigma) | `offset`, tt, no mismatch |
-| CPU time of the lock run, one thread | min | 15.2 | 9.9 | 10 | `lock`, tt |
+| Master amplitude 1 us after the controller's kick (kick at 0.656 us) | mV | 73.2 | 54.6 | | `lock`, tt |
+| Output noise density at the slave's centre | nV/rtHz | 207.3 | 289.5 | 320 at most (own row) | `noise`, tt |
+| Output noise in the 3 dB band | uV rms | 275.7 | 274.5 | 290 at most (own row) | `noise`, tt |
+| Dynamic range, one 20 mV pp tone over the in-band noise | dB | 28.2 | 28.2 | 27 at least (own row) | `noise`, tt |
+| Excess phase of Gm2 or Gm3, worse span end | deg | 0.94 | 0.48 | 0.5 at most (own row) | `core`, tt |
+| Gm2 tail, pair and load margins, worse span end | mV | 425, 183, 91 | 425, 183, 91 | 100 at least (own rows) | `core`, tt |
+| CPU time of the lock run, one thread | min | 12.5 | 8.1 | 10 | `lock`, tt |
 
 The frequencies are counted from zero crossings. The slave's centre is taken
 where the phase of its response passes through zero in the lock bench's
@@ -109,14 +115,14 @@ and master amplitude are not printed.
 
 | Corner | Range | Locked | Tuning current | Of the constant-gm current | Lock time | Centre error | Q | Master amplitude | CPU time |
 |--------|-------|--------|----------------|-----------------------------|-----------|--------------|---|------------------|----------|
-| tt | 21.4 MHz | yes | 11.85 uA | 1.25 | 3.03 us | 0.82% | 9.54 | 39.9 mV | 15.2 min |
-| tt | 10.7 MHz | yes | 11.30 uA | 1.20 | 4.11 us | 0.78% | 9.41 | 38.3 mV | 9.9 min |
-| ff_cold | 21.4 MHz | yes | 5.96 uA | 0.67 | 6.77 us | 1.29% | 11.74 | 33.5 mV | 17.0 min |
-| ff_cold | 10.7 MHz | yes | 5.74 uA | 0.65 | 7.48 us | 0.91% | 11.39 | 26.4 mV | 11.0 min |
-| ss_cold | 21.4 MHz | no, 21.04 MHz | | | | | | | 14.4 min |
-| ss_cold | 10.7 MHz | no, 10.66 MHz | | | | | | | 8.5 min |
-| ss_hot | 21.4 MHz | no, 20.18 MHz | | | | | | | 12.9 min |
-| ss_hot | 10.7 MHz | no, 10.33 MHz | | | | | | | 7.1 min |
+| tt | 21.4 MHz | yes | 11.85 uA | 1.25 | 3.03 us | 0.82% | 9.54 | 39.9 mV | 12.5 min |
+| tt | 10.7 MHz | yes | 11.30 uA | 1.20 | 4.11 us | 0.78% | 9.41 | 38.3 mV | 8.1 min |
+| ff_cold | 21.4 MHz | yes | 5.96 uA | 0.67 | 6.77 us | 1.29% | 11.74 | 33.5 mV | 14.5 min |
+| ff_cold | 10.7 MHz | yes | 5.74 uA | 0.65 | 7.48 us | 0.91% | 11.39 | 26.4 mV | 9.3 min |
+| ss_cold | 21.4 MHz | no, 21.04 MHz | | | | | | | 11.9 min |
+| ss_cold | 10.7 MHz | no, 10.66 MHz | | | | | | | 7.3 min |
+| ss_hot | 21.4 MHz | no, 20.18 MHz | | | | | | | 10.3 min |
+| ss_hot | 10.7 MHz | no, 10.33 MHz | | | | | | | 5.7 min |
 
 At ss_hot and ss_cold the lock point lies above the V-to-I ceiling, because
 the constant-gm current does not track the core: the trim search puts it at
@@ -124,7 +130,11 @@ the constant-gm current does not track the core: the trim search puts it at
 converter stops at 19.2 uA and 11.4 uA. The ff_cold lock points sit 17% and
 22% above the span floor, and Q there is 11.4 to 11.7. The ff_cold, 10.7 MHz
 lock time is not a settled figure, because the tuning current still rings at
-the end of the record (F51). The master amplitude is the peak over the
+the end of the record (F51). The controller kicks the master at 0.656 us at
+every corner, before the bias has settled. One microsecond later the master
+holds 54.6 mV to 73.2 mV at tt and 37.3 mV and 54.1 mV at ff_cold, but under
+0.002 mV at ss_hot and ss_cold in both ranges: there the kick does not start
+it (RV6, RV16). The master amplitude is the peak over the
 microsecond before the input steps. The CPU time is the user and system time
 of each run's ngspice process (F57 explains why the earlier figures, read
 from ngspice's analysis time, were higher), with the lock bench at reltol
@@ -143,6 +153,26 @@ at ff_cold, 21.4 MHz its 0.96 us is set by a ripple of the squarer's bias
 (ibs) that touches the 1% band, and at ss_hot and ss_cold, 21.4 MHz a bias
 node still moves at the end of the record.
 
+The `noise` bench runs `.noise` on the slave at the tuning current that
+centres it (from an AC sweep against current) and integrates the output
+noise over its 3 dB band. The output noise density at the centre runs from
+200 nV/rtHz (ss_hot, 21.4 MHz) to 314 nV/rtHz (ss_cold, 10.7 MHz), the
+in-band noise from 257 uV to 289 uV rms, and the dynamic range for one
+20 mV pp tone from 27.8 dB (ss_hot, 10.7 MHz) to 28.8 dB. The own noise rows
+are bounded by these first-circuit figures, so the redesign must keep or
+lower them. The kit's rppd resistors carry 13% of the output noise power at
+tt, 21.4 MHz, and the PMOS loads of Gm2 and Gm3 about half.
+
+The `core` bench runs the slave at both span ends and reads its two-node
+admittances with differential AC probes. At every corner the net parasitic
+damping lies between 6.9% and 11.6% of G, while Gq is only 1.3% to 1.7% of
+G at 21.4 MHz and 0.2% to 0.3% at 10.7 MHz, so Q comes from parasitics
+(RV2, RV7). The excess phase of Gm2 and Gm3 exceeds 0.5 degree at the high
+span end in five of eight corner and range runs (1.08 degrees at ff_cold,
+21.4 MHz), and the loads keep only 87 mV to 91 mV at the high span end at tt
+and ff_cold. The Gm2 pair runs at gm/Id 31 with 6 mV of overdrive at the
+ss_cold low span end and at 98 mV at the ss_hot high span end.
+
 The following table lists the controller's figures (`logic` and `flow`
 benches, same run).
 
@@ -160,34 +190,40 @@ bench.
 
 ### 2.1 Sign-off cost
 
-The full run took 176.2 CPU-minutes and 45.4 minutes of wall time, with
-at most four runs at once on an 8-core machine, within the budget of 200
+The full run took 148.0 CPU-minutes and 37.3 minutes of wall time, with at
+most four runs at once on an 8-core machine, within the budget of 200
 CPU-minutes. Every deck prints the CPU time of its own ngspice process, and
 every command bench that of the runs it made. The following table lists each
 bench's share in that run.
 
 | Bench | Runs | CPU-minutes | Settings that differ from the sign-off's |
 |-------|------|-------------|-------------------------------------------|
-| `lock` | 8 | 96.0 | reltol 3e-4; ngspice holds trtol at 1 while d_cosim is in |
-| `im3` | 8 | 20.5 | noopiter; trim guided by the slave's AC centre (2 master runs at reltol 1e-3, 0.886 ns and 0.956 ns step limits); two-tone run at reltol 1e-3 and 0.934 ns over one 5 us beat period |
-| `offset` | 60 | 19.9 | trapezoidal rule, reltol 3e-3, 1.772 ns and 1.912 ns step limits, noopiter, AC at 100 points a decade |
-| `stability` | 8 | 13.6 | reltol 1e-3, noopiter, xtrtol 7; charge step on the master's peak |
-| `pll` | 8 | 12.6 | noopiter; trim as in `im3`; oscillator gain from the trim's runs |
-| `startup` | 8 | 10.5 | bias and masters as two decks, reltol 1e-3, noopiter |
-| `flow` | 1 | 2.2 | |
-| `logic`, fault, unit tests, builds and the sign-off itself | | 0.9 | |
+| `lock` | 8 | 79.5 | reltol 3e-4; ngspice holds trtol at 1 while d_cosim is in |
+| `offset` | 60 | 17.2 | trapezoidal rule, reltol 3e-3, 1.772 ns and 1.912 ns step limits, noopiter, AC at 100 points a decade |
+| `im3` | 8 | 16.8 | noopiter; trim guided by the slave's AC centre (2 master runs at reltol 1e-3, 0.886 ns and 0.956 ns step limits); two-tone run at reltol 1e-3 and 0.934 ns over one 5 us beat period |
+| `stability` | 8 | 11.9 | reltol 1e-3, noopiter, xtrtol 7; charge step on the master's peak |
+| `pll` | 8 | 10.0 | noopiter; trim as in `im3`; oscillator gain from the trim's runs |
+| `startup` | 8 | 7.0 | bias and masters as two decks, reltol 1e-3, noopiter |
+| `core` | 8 | 1.9 | noopiter; AC at 400 points a decade |
+| `flow` | 1 | 1.7 | |
+| `noise` | 8 | 1.0 | noopiter; Sparse 1.3, because ngspice refuses `.noise` under KLU |
+| `logic`, fault, unit tests, builds and the sign-off itself | | 1.0 | |
 
 Runs that stop early (for example `pll` at ss_hot and ss_cold) are counted
 with the CPU time they used. The CPU time of a run depends on how many runs
-share the machine: the first 1.5 us of the tt, 21.4 MHz lock run took 111 s
-alone, 103 s to 116 s as one of four and 126 s to 159 s as one of eight (F71).
-With eight at once, the same benches took 202.9 CPU-minutes and 27.5 minutes
-of wall time in the run of bff5b04, so the Makefile runs at most four (JOBS).
-The same eight lock runs also varied from 83.1 to 111.7 CPU-minutes between
-earlier full runs with equal figures. The lock bench holds its setting at
-ff_cold only as it stands (doc/failures.rst, F54, F66, F67 and F70), and the
-slowest single run (the lock run at ff_cold, 21.4 MHz) takes about 17
-minutes, so two cores need about 90 minutes of wall time for the whole run.
+share the machine and on its other load: the first 1.5 us of the tt,
+21.4 MHz lock run took 111 s alone, 103 s to 116 s as one of four and 126 s
+to 159 s as one of eight (F71). Block runs of up to two other ngspice
+processes shared the machine for the first few minutes of this run. The run
+of 51af129, without the `noise` and `core` benches and with nothing else on
+the machine, took 176.2 CPU-minutes and 45.4 minutes of wall time, and the
+run of bff5b04,
+with eight at once, 202.9 and 27.5; the Makefile therefore runs at most four
+at once (JOBS). The eight lock runs took 79.5 to 111.7 CPU-minutes in
+runs with equal figures. The lock bench holds its setting at ff_cold only as
+it stands (doc/failures.rst, F54, F66, F67 and F70), and the slowest single
+run (the lock run at ff_cold, 21.4 MHz) takes about 15 minutes, so two cores
+need about 75 to 90 minutes of wall time for the whole run.
 
 ## 3 Use
 
@@ -223,7 +259,7 @@ The following table lists where the parts of the IP are.
 | `ip/` | one SPICE subcircuit a block, the analog part `ifbpf_analog.spice` (every block but the controller) and the top level `ifbpf.spice`, which instances it and `tune_ctrl` |
 | `rtl/tune_ctrl.sv` | start-up sequencer and lock detector, synthesised into `ip/tune_ctrl.spice` (kit cells) and `ip/tune_ctrl.v` (gate netlist) by `tools/synth_tune_ctrl.sh` |
 | `benches/ifbpf_cosim.spice`, `benches/cosim/` | the whole-IP benches' top: `ifbpf_analog` with the controller's gate netlist in ngspice's d_cosim, a kit buffer on every bridge |
-| `benches/` | sign-off benches (`lock`, `im3`, `offset`, `stability`, `pll`, `startup`, `logic`), the harness and the shared stimuli (`stimulus.spice`); every deck prints its own CPU time (`cpu_seconds.sh`) |
+| `benches/` | sign-off benches (`lock`, `im3`, `offset`, `stability`, `pll`, `startup`, `noise`, `core`, `logic`), the harness and the shared stimuli (`stimulus.spice`); every deck prints its own CPU time (`cpu_seconds.sh`) |
 | `benches/logic/` | Icarus testbenches of tune_ctrl around a behavioural model of the master and its loop |
 | `benches/blocks/` | block benches, run with `tools/blocksim` |
 | `flow/` | place and route of tune_ctrl over the kit's OpenROAD flow, timed at the slow and fast corners (`flow` bench) |
