@@ -365,3 +365,72 @@ and the circuit redesign carries the fix.
      - later: the lower overdrive of RV18 and Cint about 1.2 times larger,
        with G and the core current scaled with it
      - later: the noise bench at every corner
+
+6 Findings of the review of the cascoded unit
+=============================================
+
+The unit-cell core's first cut showed that the pairs' own loss sets Q (node
+loss 4.5% to 5.7% of G with L = 1 um pairs, and only 0.4% to 0.9% less with
+4 um loads). A changed plan gave every unit half an NMOS cascode whose gate
+comes from a replica that holds the pair at Vdsat plus 0.1 V. One reviewer
+who had no part in it read only the specification and that plan, and worked
+the cases by hand from the device figures of the SG13G2 process
+specification (sections 2.1, 2.2, 2.12 and 2.16). The cascode is not built;
+the fixes below stand for the next cut of the unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC1
+     - with the cascode's drain at vcm, 0.28 V below vdd, its gate must sit
+       at vdd less 85 mV at the ss_hot span top (above vdd with the
+       conservative Vdsat), out of reach of the replica amplifier's output
+     - high
+     - later: no stacked NMOS cascode; the loss is cancelled instead (for
+       example a small cross-coupled share of each PMOS load), and Gq is
+       centred on what remains
+     - later: the core bench's node loss, net damping and Q at every corner
+       and span end
+   * - RC2
+     - the pole at the cascode's source gives 0.8 to 1.1 degrees per
+       integrator at the ff_cold span floor for a cascode of four times the
+       pair's W/L, and spreads the net damping by 1.1% to 1.4% of G alone
+     - high
+     - later: as RC1
+     - later: the core bench's excess phase per integrator at ff_cold and
+       ss_hot in both ranges
+   * - RC3
+     - at fast and hot with 1.08 V the pair's Vgs is 0.44 V at lock where the
+       stack needs 0.49 V, and the usable window at 85 C (40 mV) is smaller
+       than the threshold spread between process corners (80 mV)
+     - high
+     - later: as RC1; the core bench also runs the ff, 1.08 V, 85 C
+       crossing
+     - later: ``make crossings`` with the core bench at that crossing
+   * - RC4
+     - a saturated copy gives Vgs, not Vdsat; the two-copy difference reads
+       285 mV at the ss_hot span top against about 215 mV
+     - medium
+     - later: any replica bias compares currents (the replica's current held
+       at a fixed share of a copy deep in saturation)
+     - later: a DC sweep of the replica at every corner and span end
+   * - RC5
+     - the replica amplifier's inputs sit at 0.46 V (ss_cold, 1.08 V) to
+       0.82 V (ff_cold, 1.32 V), outside an NMOS input's range at the low end
+       and a PMOS input's at the high end
+     - medium
+     - later: a current comparison as in RC4, or a level-shifted input
+     - later: as RC4
+   * - RC6
+     - about 22 pF of gate line charged by 2 uA takes about 10 us, longer than
+       the 8 us lock limit
+     - medium
+     - later: any shared bias line of the core is precharged at enable or
+       driven with at least C dV per microsecond
+     - later: the startup bench's bias settling at every corner
