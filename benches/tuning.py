@@ -17,9 +17,9 @@ SETTLE        = 2.0e-6  # amplitude loop ringing after the kick
 WINDOW_CYCLES = 21      # counted window, in cycles of a master at half its nominal frequency
 
 # Gear reads the master slow by (w h)^2 / 3 at a step h. The trim runs take
-# reltol 1e-3 with the step limits of the offset bench's master, which keep
-# that lag as under the sign-off's 1e-4 and a 1 ns limit: the last trim run
-# of every corner and range read within +155 ppm of it, at half the CPU (F67).
+# reltol 1e-3 with step limits that keep that lag as under the sign-off's 1e-4
+# and a 1 ns limit: the last trim run of every corner and range read within
+# +155 ppm of it, at half the CPU (F68).
 RELTOL = 1e-3
 STEP_LIMIT = {0: 0.956e-9, 1: 0.886e-9}   # by range
 

@@ -26,12 +26,11 @@ def tone_levels(t, v, start, length, freqs, points=4096):
     cycles = freqs * length
     if np.any(freqs <= 0) or np.any(freqs >= 0.5 / step):
         raise MeasureError("a frequency lies outside the record's band")
-    for a in cycles:
-        for b in cycles:
-            for pair in (a - b, a + b):
-                if abs(pair - round(pair)) > 1e-6:
-                    raise MeasureError(f"{a / length / 1e6:.4f} and {b / length / 1e6:.4f} MHz are not "
-                                       f"orthogonal on the grid of a {length * 1e6:.3f} us window")
+    # every sum and difference whole: all twice-cycles whole, one shared fraction
+    for offset in (2 * cycles, cycles - cycles[0]):
+        if np.any(np.abs(offset - np.round(offset)) > 1e-6):
+            raise MeasureError(f"{freqs[0] / 1e6:.4f} to {freqs[-1] / 1e6:.4f} MHz are not orthogonal "
+                               f"on the grid of a {length * 1e6:.3f} us window")
     phase = 2 * np.pi * np.outer(freqs, grid - start)
     centred = samples - samples.mean()
     return np.abs(np.exp(-1j * phase) @ centred) * 2 / points
