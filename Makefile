@@ -10,16 +10,12 @@ RANGE   ?= 1
 # lock run each took 25% more CPU time than one alone, and four took none more.
 JOBS    ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
-.PHONY: all test deps unit signoff lock block rtl rebuild core clean
+.PHONY: all test deps unit signoff lock block rtl rebuild clean
 
 all: rebuild
 
 # generated netlists of the controller; signoff compares the rebuilt copies
 rtl: ip/tune_ctrl.spice
-
-# generated netlist of the filter core
-core:
-	$(PYTHON) tools/gen_core.py > ip/gmc_core.spice
 
 # rebuilt views, and the controller compiled for the whole-IP d_cosim runs
 rebuild: build/ip/tune_ctrl.spice build/tune_ctrl/tune_ctrl.vvp

@@ -14,13 +14,13 @@ from meas.waveform import MeasureError, read_wrdata              # noqa: E402
 ENDS = {"lo": SPAN["low"], "hi": SPAN["high"]}
 SWEEP = (0.15, 4.0)          # of the nominal centre, wide enough for both span ends at every corner
 POINTS_PER_DECADE = 400
-GQ_TAILS = ["xtsqap", "xtsqan", "xtsqbp", "xtsqbn"]
+GQ_TAILS = ["xsqa.xtp", "xsqa.xtn", "xsqb.xtp", "xsqb.xtn"]
 
 # one side of Gm2 half A
 DEVICES = {
-    "tail": "@n.xcore.xts2ap.nsg13_lv_nmos",
-    "pair": "@n.xcore.xms2ap.nsg13_lv_nmos",
-    "load": "@n.xcore.xls2ap.nsg13_lv_pmos",
+    "tail": "@n.xcore.xs2a.xtp.nsg13_lv_nmos",
+    "pair": "@n.xcore.xs2a.xpp.nsg13_lv_nmos",
+    "load": "@n.xcore.xs2a.xlp.nsg13_lv_pmos",
 }
 OP_VALUES = {
     "ids": DEVICES["pair"] + "[ids]",

@@ -55,8 +55,8 @@ xrrc   rr  vss cap_cmim w=12.9u l=12.9u
 * ----------------------------------------------------------------------------
 * The source scales with itune, so the start-up conductance stays a fixed
 * share of G over the tuning span. Every other path only subtracts from it.
-xms    vng mx  vdd vdd sg13_lv_pmos w=1u   l=1u    $ itune/40, eight times that in each negative-g tail
-xng    vng vng vss vss sg13_lv_nmos w=0.5u l=1u    $ 1:8 to each negative-g tail (4u/1u)
+xms    vng mx  vdd vdd sg13_lv_pmos w=1u   l=1u    $ itune/40, twenty times that in each negative-g tail
+xng    vng vng vss vss sg13_lv_nmos w=1u   l=2u    $ 1:20 to each negative-g tail (five 4u/2u units)
 
 * ----------------------------------------------------------------------------
 * Proportional path
