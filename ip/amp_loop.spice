@@ -1,93 +1,117 @@
 * ============================================================================
 * amp_loop.spice   Master amplitude control of the negative-g tail
 * ============================================================================
-.subckt amp_loop vdd vss m1p m1n ib en vng vtn
+.subckt amp_loop vdd vss m1p m1n ib en vng vtn icga
 
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-xbias  ib  ib  vss vss sg13_lv_nmos w=4u   l=2u    $ 10 uA from the bias block
-xtb    pb  ib  vss vss sg13_lv_nmos w=0.8u l=2u    $ 2 uA into the PMOS bias diode
-xpb    pb  pb  vdd vdd sg13_lv_pmos w=4u   l=1u
-xmx    mx  vtn vss vss sg13_lv_nmos w=1u   l=3u    $ itune/20 into the PMOS diode below
-xmd    mx  mx  vdd vdd sg13_lv_pmos w=2u   l=1u
+* constant-gm current
+xga    icga icga vss vss sg13_lv_nmos w=2u    l=2u
+xt1s   t1s  icga vss vss sg13_lv_nmos w=4u    l=2u           $ 2 x icga a stage
+xt2s   t2s  icga vss vss sg13_lv_nmos w=4u    l=2u
+xt1r   t1r  icga vss vss sg13_lv_nmos w=4u    l=2u
+xt2r   t2r  icga vss vss sg13_lv_nmos w=4u    l=2u
+xtrs   rs   icga vss vss sg13_lv_nmos w=1u    l=4u           $ icga/4 rectifier tails
+xtrr   rr   icga vss vss sg13_lv_nmos w=1u    l=4u
+
+* tuning current
+xmx    mx   vtn  vss vss sg13_lv_nmos w=4u    l=2u           $ itune/4, as one unit tail side
+xmd    mx   mx   vdd vdd sg13_lv_pmos w=8u    l=1u
+
+* reference current
+xbias  ib   ib   vss vss sg13_lv_nmos w=4u    l=2u
+xtc    rp   ib   vss vss sg13_lv_nmos w=2u    l=2u           $ 5 uA
 
 * ----------------------------------------------------------------------------
-* Preamplifier
+* Overdrive replica
 * ----------------------------------------------------------------------------
-* The set amplitude (about 10 mV a side) is well under nUt, where a follower
-* rectifier rises only with the square of the amplitude, so the pair doubles
-* it first. Each diode load carries half of its side current and a source
-* from mx takes the rest, so the gain is a current ratio.
-xpt    pt  vtn vss vss sg13_lv_nmos w=4u   l=3u    $ itune/5, 1 uA a side
-xra    an  m1p pt  vss sg13_lv_nmos w=1.2u l=1u    $ as the idle copy on the slave
-xrb    ap  m1n pt  vss sg13_lv_nmos w=1.2u l=1u
-xlda   an  an  vdd vdd sg13_lv_pmos w=4u   l=0.5u  $ weak inversion keeps the output high
-xldb   ap  ap  vdd vdd sg13_lv_pmos w=4u   l=0.5u
-xlsa   an  mx  vdd vdd sg13_lv_pmos w=2u   l=1u    $ itune/20
-xlsb   ap  mx  vdd vdd sg13_lv_pmos w=2u   l=1u
-
-* idle output level
-* The reference must not see the signal: the mean of ap and an rises with
-* amplitude as the follower rectifier does, which would cancel its rise.
-xcr    acm vtn vss vss sg13_lv_nmos w=2u   l=3u    $ itune/10, replica of one idle side
-xlsr   acm mx  vdd vdd sg13_lv_pmos w=2u   l=1u
-xldr   acm acm vdd vdd sg13_lv_pmos w=4u   l=0.5u
+* xoa runs at the pair's own density. xob, sixteen times wider at a fraction
+* of the current, sits near threshold, so the current through xr3 follows the
+* pair overdrive. That current across xr2 is the reference amplitude.
+xoap   og   mx   vdd vdd sg13_lv_pmos w=16u   l=1u           $ itune/2
+xoa    og   og   vss vss sg13_lv_nmos w=1.4u  l=1u  ng=2     $ two pair devices
+xob    rn   og   ob  vss sg13_lv_nmos w=22.4u l=1u  ng=32
+xr3    ob   vss  vss rhigh w=1u l=50u
+xr2    rp   rn   vss rhigh w=1u l=2.5u
+* rp sits near vcm, a 5 uA drop across rppd as in the vcm generator
+xrc1   vdd  rc1  vss rppd  w=0.5u l=26u
+xrc2   rc1  rc2  vss rppd  w=0.5u l=26u
+xrc3   rc2  rp   vss rppd  w=0.5u l=26u
 
 * ----------------------------------------------------------------------------
-* Rectifier and reference
+* Signal gain, two stages of about 3.3
 * ----------------------------------------------------------------------------
-* The reference tail is 2% short. With the systematic offset of the integral
-* pair this sets about 38 mV peak differential at m1 (tt).
-xsa    vdd ap  rs  vss sg13_lv_nmos w=1.2u l=1u
-xsb    vdd an  rs  vss sg13_lv_nmos w=1.2u l=1u
-xrt    rs  vtn vss vss sg13_lv_nmos w=1u   l=3u    $ itune/20
-xfa    vdd acm rr  vss sg13_lv_nmos w=1.2u l=1u
-xfb    vdd acm rr  vss sg13_lv_nmos w=1.2u l=1u
-xft    rr  vtn vss vss sg13_lv_nmos w=0.98u l=3u
-* A small cap lets rs fall with the envelope: a slow fall after the start-up
-* overshoot makes the loop squeg.
-xrsc   rs  vss cap_cmim w=12.9u l=12.9u             $ 0.25 pF
-xrrc   rr  vss cap_cmim w=12.9u l=12.9u
+xs1p   s1n  m1p  t1s vss sg13_lv_nmos w=8u    l=0.5u         $ 4 um2, loads m1 little
+xs1n   s1p  m1n  t1s vss sg13_lv_nmos w=8u    l=0.5u
+xl1p   vdd  s1p  vss rppd  w=0.5u l=90u
+xl1n   vdd  s1n  vss rppd  w=0.5u l=90u
+xs2p   s2n  s1p  t2s vss sg13_lv_nmos w=16u   l=1u
+xs2n   s2p  s1n  t2s vss sg13_lv_nmos w=16u   l=1u
+xl2p   vdd  s2p  vss rppd  w=0.5u l=90u
+xl2n   vdd  s2n  vss rppd  w=0.5u l=90u
 
 * ----------------------------------------------------------------------------
-* Largest negative-g current
+* Reference gain, the same stages
 * ----------------------------------------------------------------------------
-* The source scales with itune, so the start-up conductance stays a fixed
-* share of G over the tuning span. Every other path only subtracts from it.
-xms    vng mx  vdd vdd sg13_lv_pmos w=1u   l=1u    $ itune/40, twenty times that in each negative-g tail
-xng    vng vng vss vss sg13_lv_nmos w=1u   l=2u    $ 1:20 to each negative-g tail (five 4u/2u units)
+* Same W/L and current as the signal side, so the same gm, but larger: the
+* reference offset adds directly to the set amplitude.
+xr1p   q1n  rp   t1r vss sg13_lv_nmos w=32u   l=2u
+xr1n   q1p  rn   t1r vss sg13_lv_nmos w=32u   l=2u
+xk1p   vdd  q1p  vss rppd  w=0.5u l=90u
+xk1n   vdd  q1n  vss rppd  w=0.5u l=90u
+xr2p   q2n  q1p  t2r vss sg13_lv_nmos w=16u   l=1u
+xr2n   q2p  q1n  t2r vss sg13_lv_nmos w=16u   l=1u
+xk2p   vdd  q2p  vss rppd  w=0.5u l=90u
+xk2n   vdd  q2n  vss rppd  w=0.5u l=90u
 
 * ----------------------------------------------------------------------------
-* Proportional path
+* Rectifiers
 * ----------------------------------------------------------------------------
-* The rr side is mirrored 1:1 as a sink, so the path can cut the whole
-* source on an overshoot.
-xtp    ps  pb  vdd vdd sg13_lv_pmos w=1u   l=1u    $ 0.5 uA
-xpa    vng rs  ps  vdd sg13_lv_pmos w=8u   l=1u
-xpb2   pd  rr  ps  vdd sg13_lv_pmos w=8u   l=1u
-xpdd   pd  pd  vss vss sg13_lv_nmos w=1u   l=1u
-xpdm   vng pd  vss vss sg13_lv_nmos w=1u   l=1u
+xsa    vdd  s2p  rs  vss sg13_lv_nmos w=4u    l=2u
+xsb    vdd  s2n  rs  vss sg13_lv_nmos w=4u    l=2u
+xfa    vdd  q2p  rr  vss sg13_lv_nmos w=4u    l=2u
+xfb    vdd  q2n  rr  vss sg13_lv_nmos w=4u    l=2u
+xrsc   rs   vss  cap_cmim w=25.8u l=25.8u                    $ 1 pF
+xrrc   rr   vss  cap_cmim w=25.8u l=25.8u
+
+* ----------------------------------------------------------------------------
+* Negative-g source, proportional path
+* ----------------------------------------------------------------------------
+* The pair steers its tail to the source mirror while the amplitude is low, so
+* the start current needs no other path and an overshoot can cut it whole.
+xtp    ps   vtn  vss vss sg13_lv_nmos w=1u    l=2u           $ itune/16
+xpa    vdd  rs   ps  vss sg13_lv_nmos w=8u    l=1u
+xpb    pd   rr   ps  vss sg13_lv_nmos w=8u    l=1u
+xpd    pd   pd   vdd vdd sg13_lv_pmos w=2u    l=1u
+xms    vng  pd   vdd vdd sg13_lv_pmos w=3u    l=1u
+xng    vng  vng  vss vss sg13_lv_nmos w=1u    l=2u           $ 1:20 to each negative-g tail
 
 * ----------------------------------------------------------------------------
 * Integral path
 * ----------------------------------------------------------------------------
-* The mirror runs in weak inversion, so a quiet master pulls vi down to 0.09 V
-* to 0.17 V rather than to a balance near the running point. A clamp of vi
-* closer to the xsub threshold was tried: its current is only the small
-* error current, so the floor was set by nA and landed above the threshold.
-xti    qs  pb  vdd vdd sg13_lv_pmos w=1u   l=1u    $ 0.5 uA, zero below crossover
-xia    qa  rs  qs  vdd sg13_lv_pmos w=8u   l=2u
-xib    vi  rr  qs  vdd sg13_lv_pmos w=8u   l=2u
-xqa    qa  qa  vss vss sg13_lv_nmos w=4u   l=1u
-xqb    vi  qa  vss vss sg13_lv_nmos w=4u   l=1u
-xint   vi  vss cap_cmim w=25.8u l=25.8u             $ 1 pF
-xsub   vng vi  vss vss sg13_lv_nmos w=1u   l=2u
+xti    qs   vtn  vss vss sg13_lv_nmos w=1u    l=8u           $ itune/64
+* The pair's sources sit near 0.35 V, so the output is folded through
+* mirrors and vi can swing down to the conduction of xsub.
+xia    qa   rs   qs  vss sg13_lv_nmos w=1u    l=4u
+xib    qb   rr   qs  vss sg13_lv_nmos w=1u    l=4u
+xqa    qa   qa   vdd vdd sg13_lv_pmos w=1u    l=4u
+xqb    qb   qb   vdd vdd sg13_lv_pmos w=1u    l=4u
+xqa1   vi   qa   vdd vdd sg13_lv_pmos w=1u    l=4u
+xqb1   qn   qb   vdd vdd sg13_lv_pmos w=1u    l=4u
+xqn    qn   qn   vss vss sg13_lv_nmos w=1u    l=4u
+xqn1   vi   qn   vss vss sg13_lv_nmos w=1u    l=4u
+xint   vi   vss  cap_cmim w=25.8u l=25.8u                    $ 1 pF
+xsub   vng  vi   vss vss sg13_lv_nmos w=1u    l=2u
 
 * ----------------------------------------------------------------------------
 * Reset
 * ----------------------------------------------------------------------------
-xeni   enb en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xenn   enb en  vss vss sg13_lv_nmos w=0.3u l=0.13u
-xrst   vi  enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+* vi is held just under the conduction of xsub, not at vss, so after enable
+* it needs no long slew before the integral path acts.
+xzp    vz   mx   vdd vdd sg13_lv_pmos w=0.5u  l=2u           $ itune/128
+xz     vz   vz   vss vss sg13_lv_nmos w=4u    l=2u           $ xsub then carries itune/512
+xeni   enb  en   vdd vdd sg13_lv_pmos w=0.5u  l=0.13u
+xenn   enb  en   vss vss sg13_lv_nmos w=0.3u  l=0.13u
+xrst   vi   enb  vz  vss sg13_lv_nmos w=0.3u  l=0.13u
 .ends amp_loop

@@ -9,6 +9,7 @@ core_harness master and slave with the real bias block, itune forced
 .include ip/gmc_core.spice
 .include ip/cmfb_amp.spice
 .include ip/amp_loop.spice
+.include ip/cgm_bias.spice
 .include ip/squarer.spice
 .include benches/harness.spice
 .option method=gear reltol=1e-4
@@ -42,7 +43,7 @@ xh vdd 0 inp inn outp outn m1p m1n vcm en range iref itune kick mclk rng rngb ha
 .tran 0.5n {tstop} 0 1n
 
 .control
-save v(m1p) v(m1n) v(xh.vng) v(xh.xamp.vi) v(xh.xamp.rs) v(xh.xamp.rr) v(xh.xamp.ap) v(xh.xamp.an)
+save v(m1p) v(m1n) v(xh.vng) v(xh.xamp.vi) v(xh.xamp.rs) v(xh.xamp.rr) v(xh.xamp.s2p) v(xh.xamp.s2n)
 op
 let vngop = v(xh.vng)
 let viop = v(xh.xamp.vi)

@@ -7,6 +7,7 @@ core_master master oscillator start-up and amplitude loop
 .include ip/gmc_core.spice
 .include ip/cmfb_amp.spice
 .include ip/amp_loop.spice
+.include ip/cgm_bias.spice
 .param rngv={range*vdd} rngbv={(1-range)*vdd} tkick={(2-range)*46.73n}
 .option method=gear reltol=1e-4
 
@@ -25,6 +26,12 @@ ib3    vdd ib3 10u
 ib4    vdd ib4 10u
 iba    vdd iba 10u
 ven    ens   0  pwl(0 0 100n 0 100.2n {vdd})
+* constant-gm current for the detector, a bench copy of icgm scaled to 4 uA at tt
+xcgm   vdd vss vdd icgm cgm_bias
+vicgm  icgm icgmd 0
+xdc    icgmd icgmd nm 0 sg13_lv_nmos w=1u l=1u m=40
+xdio   nm nm 0 0 sg13_lv_nmos w=1u l=2u m=40
+ficga  0 icga vicgm 0.423
 ren    ens   en 100
 vkick  kicks 0  pwl(0 0 500n 0 500.2n {vdd} {500n+tkick} {vdd} {500.2n+tkick} 0)
 rkick  kicks kick 100
@@ -39,7 +46,7 @@ xcs1   vdd vss outp outn vcm ib1 cfs1 cmfb_amp
 xcs2   vdd vss s2p  s2n  vcm ib2 cfs2 cmfb_amp
 xcm1   vdd vss m1p  m1n  vcm ib3 cfm1 cmfb_amp
 xcm2   vdd vss m2p  m2n  vcm ib4 cfm2 cmfb_amp
-xamp   vdd vss m1p m1n iba en vng itune amp_loop
+xamp   vdd vss m1p m1n iba en vng itune icga amp_loop
 clp    outp 0 50f
 cln    outn 0 50f
 cmp    m1p  0 50f
@@ -48,7 +55,7 @@ cmn    m1n  0 50f
 .tran 0.2n {tstop} 0 1n
 
 .control
-save v(m1p) v(m1n) v(vng) i(vdd)
+save v(m1p) v(m1n) v(vng) i(vdd) v(xamp.rs) v(xamp.rr) v(xamp.vi) v(xamp.rp) v(xamp.rn) v(xamp.s1p) v(xamp.s2p) v(xamp.q2p) v(xamp.q2n) i(vicgm)
 run
 let vd = v(m1p) - v(m1n)
 let te = time[length(time)-1]
@@ -80,5 +87,11 @@ echo "amp_max_mv = $&ampmax"
 echo "start_us = $&tst"
 echo "vng_v = $&vngv"
 echo "idd_ua = $&idd"
+meas tran rsv avg v(xamp.rs) from=$&t4 to=$&te
+meas tran rrv avg v(xamp.rr) from=$&t4 to=$&te
+meas tran viv avg v(xamp.vi) from=$&t4 to=$&te
+meas tran vref avg v(xamp.rp)-v(xamp.rn) from=$&t4 to=$&te
+meas tran icg avg i(vicgm) from=$&t4 to=$&te
+wrdata core_master.txt vd v(vng) v(xamp.rs) v(xamp.rr) v(xamp.vi)
 .endc
 .end
