@@ -566,3 +566,26 @@ run took 56 s in place of 22 s; nodesets at the common mode did not help
 F78. At 100 points a decade the 3 dB points read Q 3.4% low at ss_cold,
 21.4 MHz, high span end (11.40 against 11.79), so the core bench sweeps at
 400 points a decade.
+
+F79. The generated core (RV5) was replaced by a hand-written one in which
+every transconductor instances one unit half with its count as a width
+factor. Its first cut kept Gq as a fraction of a unit by length, with a
+20 um pair channel at the unit's current density. At that length the pair's
+transit frequency lies near f0, which the quasi-static model does not show,
+so Gq's phase would be wrong in silicon while the simulation looked right.
+Gq is now one unit with its pair unchanged and its tail and loads narrowed
+to 1/28 (half A) and 1/10 (half B) of the unit current.
+
+F80. A longer pair does not lower the node loss in this kit. At tt and
+12 uA of tuning current the pair's gds/gm was 3.6%, 3.1% and 2.6% at
+L = 1, 2 and 4 um (the load adds 0.8%), while at L = 2 um the excess phase
+per integrator doubled, from 0.42 to 0.89 degree at 10.7 MHz and to 1.7 to
+2.0 degrees at 21.4 MHz (runs core_tt against corex_tt). The stacked
+cascode was rejected in review (RC1 to RC3). The pair stays at 1 um, the
+parasitic net damping is 7 to 10% of G, and Gq is centred on its mean over
+the lock points of all corners.
+
+F81. On the new core the old amplitude loop let the master squeg in the tt
+lock run: bursts of 180 to 330 mV peak to peak that died between them, so
+the squarer gave one mclk edge and the control voltage ran to the ceiling.
+The loop's gain and set point were sized for the first circuit's units.

@@ -66,12 +66,12 @@ xs3a  vdd vss s2p  s2n  outn outp itune cfs1  gm_half n=12 rl=6.25u
 xs3b  vdd vss s2p  s2n  outn outp vtb   cfs1b gm_half n=12 rl=6.25u
 
 * Gq damping, an inverting cell on its own node
-* The pairs' own output conductance gives about nine tenths of the damping,
-* so Gq is a small fraction of a unit: its pair and tail by length, its load
-* by width, at the unit's current density. It needs no degeneration at that
-* size. Half B is sized apart, so Q is equal in both ranges.
-xsqa  vdd vss outp outn outn outp itune cfs1  gm_half n=1 pl=20u  tl=40u   wl=1.6u rl=1u
-xsqb  vdd vss outp outn outn outp vtb   cfs1b gm_half n=1 pl=6.4u tl=12.8u wl=5u   rl=1u
+* The pairs' own output conductance gives about five sixths of the damping, so
+* Gq is one unit run at 1/28 (half A) and 1/10 (half B) of the unit
+* current, tail and loads narrowed alike. Its pair stays the unit's, so it adds
+* no slower pole than the unit's own.
+xsqa  vdd vss outp outn outn outp itune cfs1  gm_half n=1 wt=0.3u tl=4.2u wl=2u ll=7u
+xsqb  vdd vss outp outn outn outp vtb   cfs1b gm_half n=1 wt=0.8u tl=4u   wl=4u ll=5u
 
 * idle copies of the master's extra devices
 xsna  vdd vss outp outn outp outn vss   vdd   gm_half n=5 rl=15u
@@ -107,8 +107,8 @@ xm3a  vdd vss m2p  m2n  m1n  m1p  itune cfm1  gm_half n=12 rl=6.25u
 xm3b  vdd vss m2p  m2n  m1n  m1p  vtb   cfm1b gm_half n=12 rl=6.25u
 
 * idle damping cell, tails and loads off
-xmqa  vdd vss m1p  m1n  m1n  m1p  vss   vdd   gm_half n=1 pl=20u  tl=40u   wl=1.6u rl=1u
-xmqb  vdd vss m1p  m1n  m1n  m1p  vss   vdd   gm_half n=1 pl=6.4u tl=12.8u wl=5u   rl=1u
+xmqa  vdd vss m1p  m1n  m1n  m1p  vss   vdd   gm_half n=1 wt=0.3u tl=4.2u wl=2u ll=7u
+xmqb  vdd vss m1p  m1n  m1n  m1p  vss   vdd   gm_half n=1 wt=0.8u tl=4u   wl=4u ll=5u
 
 * negative-g pair, tail set by the amplitude loop
 xmna  vdd vss m1p  m1n  m1p  m1n  vng   vngp  gm_half n=5 rl=15u

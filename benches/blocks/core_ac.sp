@@ -44,7 +44,7 @@ cmn    m1n  0 50f
 
 .control
 op
-print v(outp) v(outn) v(s2p) v(m1p) v(m2p) v(cfs1) v(cfs2) v(itune) v(xcore.s2a_sp) i(vdd)
+print v(outp) v(outn) v(s2p) v(m1p) v(m2p) v(cfs1) v(cfs2) v(itune) v(xcore.xs2a.sp) i(vdd)
 let f0nom = 21.4e6 - 10.7e6*(1 - v(rng)/v(vdd))
 set fnom = $&f0nom
 ac dec 400 1e6 100e6

@@ -54,10 +54,10 @@ i2n    m2n 0 dc 0 ac 0
 
 .control
 op
-let vsp = v(xcore.s3a_sp)
-let mtail = vsp - @n.xcore.xts3ap.nsg13_lv_nmos[vdss]
-let mpair = v(outn) - vsp - @n.xcore.xms3ap.nsg13_lv_nmos[vdss]
-let mload = v(vdd) - v(outp) - @n.xcore.xls3ap.nsg13_lv_pmos[vdss]
+let vsp = v(xcore.xs3a.sp)
+let mtail = vsp - @n.xcore.xs3a.xtp.nsg13_lv_nmos[vdss]
+let mpair = v(outn) - vsp - @n.xcore.xs3a.xpp.nsg13_lv_nmos[vdss]
+let mload = v(vdd) - v(outp) - @n.xcore.xs3a.xlp.nsg13_lv_pmos[vdss]
 echo "tail_margin_v = $&mtail"
 echo "pair_margin_v = $&mpair"
 echo "load_margin_v = $&mload"
