@@ -72,7 +72,7 @@ def deck(env):
         "xcms2 vdd 0 s2p s2n vcm ibc2 cfs2 cmfb_amp",
         "xcmm1 vdd 0 m1p m1n vcm ibc3 cfm1 cmfb_amp",
         "xcmm2 vdd 0 m2p m2n vcm ibc4 cfm2 cmfb_amp",
-        "xamp vdd 0 m1p m1n iba ena vng itune icga amp_loop",
+        "xamp vdd 0 m1p m1n outp outn iba ena vng itune icga amp_loop",
         "ficga 0 icga vicgm 0.423",
         "xsq vdd 0 m1p m1n ibs mclk squarer",
         "cw_itune itune 0 15f",

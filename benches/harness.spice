@@ -11,7 +11,7 @@ xcms1  vdd vss outp outn vcm ibc1 cfs1                                   cmfb_am
 xcms2  vdd vss s2p s2n vcm ibc2 cfs2                                     cmfb_amp
 xcmm1  vdd vss m1p m1n vcm ibc3 cfm1                                     cmfb_amp
 xcmm2  vdd vss m2p m2n vcm ibc4 cfm2                                     cmfb_amp
-xamp   vdd vss m1p m1n iba ena vng itune icga                            amp_loop
+xamp   vdd vss m1p m1n outp outn iba ena vng itune icga                        amp_loop
 
 * detector bias, a bench copy of the constant-gm current scaled to 4 uA at tt
 xcgm   vdd vss ena icgm                                                  cgm_bias

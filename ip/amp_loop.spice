@@ -1,117 +1,151 @@
 * ============================================================================
 * amp_loop.spice   Master amplitude control of the negative-g tail
 * ============================================================================
-.subckt amp_loop vdd vss m1p m1n ib en vng vtn icga
+.subckt amp_loop vdd vss m1p m1n op on ib en vng vtn icga
 
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-* constant-gm current
-xga    icga icga vss vss sg13_lv_nmos w=2u    l=2u
-xt1s   t1s  icga vss vss sg13_lv_nmos w=4u    l=2u           $ 2 x icga a stage
-xt2s   t2s  icga vss vss sg13_lv_nmos w=4u    l=2u
-xt1r   t1r  icga vss vss sg13_lv_nmos w=4u    l=2u
-xt2r   t2r  icga vss vss sg13_lv_nmos w=4u    l=2u
-xtrs   rs   icga vss vss sg13_lv_nmos w=1u    l=4u           $ icga/4 rectifier tails
-xtrr   rr   icga vss vss sg13_lv_nmos w=1u    l=4u
+* constant-gm current, icga a tail side
+xga    icga icga vss  vss  sg13_lv_nmos w=2u    l=2u
+xt1sp  t1sp icga vss  vss  sg13_lv_nmos w=2u    l=2u
+xt1sn  t1sn icga vss  vss  sg13_lv_nmos w=2u    l=2u
+xt2sp  t2sp icga vss  vss  sg13_lv_nmos w=2u    l=2u
+xt2sn  t2sn icga vss  vss  sg13_lv_nmos w=2u    l=2u
+xt1rp  t1rp icga vss  vss  sg13_lv_nmos w=2u    l=2u
+xt1rn  t1rn icga vss  vss  sg13_lv_nmos w=2u    l=2u
+xt2rp  t2rp icga vss  vss  sg13_lv_nmos w=2u    l=2u
+xt2rn  t2rn icga vss  vss  sg13_lv_nmos w=2u    l=2u
+xt1dp  t1dp icga vss  vss  sg13_lv_nmos w=2u    l=2u
+xt1dn  t1dn icga vss  vss  sg13_lv_nmos w=2u    l=2u
+xtrs   rs   icga vss  vss  sg13_lv_nmos w=1u    l=8u           $ icga/8, droop 12 mV a half period at 21.4 MHz
+xtrr   rr   icga vss  vss  sg13_lv_nmos w=1u    l=8u
 
 * tuning current
-xmx    mx   vtn  vss vss sg13_lv_nmos w=4u    l=2u           $ itune/4, as one unit tail side
-xmd    mx   mx   vdd vdd sg13_lv_pmos w=8u    l=1u
+xmx    mx   vtn  vss  vss  sg13_lv_nmos w=4u    l=2u           $ itune/4, as one unit tail side
+xmd    mx   mx   vdd  vdd  sg13_lv_pmos w=8u    l=1u
 
 * reference current
-xbias  ib   ib   vss vss sg13_lv_nmos w=4u    l=2u
-xtc    rp   ib   vss vss sg13_lv_nmos w=2u    l=2u           $ 5 uA
+xbias  ib   ib   vss  vss  sg13_lv_nmos w=4u    l=2u
+xtc    rp   ib   vss  vss  sg13_lv_nmos w=2u    l=2u           $ 5 uA
 
 * ----------------------------------------------------------------------------
 * Overdrive replica
 * ----------------------------------------------------------------------------
 * xoa runs at the pair's own density. xob, sixteen times wider at a fraction
 * of the current, sits near threshold, so the current through xr3 follows the
-* pair overdrive. That current across xr2 is the reference amplitude.
-xoap   og   mx   vdd vdd sg13_lv_pmos w=16u   l=1u           $ itune/2
-xoa    og   og   vss vss sg13_lv_nmos w=1.4u  l=1u  ng=2     $ two pair devices
-xob    rn   og   ob  vss sg13_lv_nmos w=22.4u l=1u  ng=32
-xr3    ob   vss  vss rhigh w=1u l=50u
-xr2    rp   rn   vss rhigh w=1u l=2.5u
-* rp sits near vcm, a 5 uA drop across rppd as in the vcm generator
-xrc1   vdd  rc1  vss rppd  w=0.5u l=26u
-xrc2   rc1  rc2  vss rppd  w=0.5u l=26u
-xrc3   rc2  rp   vss rppd  w=0.5u l=26u
+* pair overdrive, and xr2 turns it into the reference amplitude.
+xoap   og   mx   vdd  vdd  sg13_lv_pmos w=16u   l=1u           $ itune/2
+xoa    og   og   vss  vss  sg13_lv_nmos w=1.4u  l=1u  ng=2     $ two pair devices
+xob    rn   og   ob   vss  sg13_lv_nmos w=22.4u l=1u  ng=32
+xr3    ob   vss  vss  rhigh w=1u l=50u
+xr2    rp   rn   vss  rhigh w=1u l=5u
+* rp sits near vcm
+xrc1   vdd  rc1  vss  rppd  w=0.5u l=26u
+xrc2   rc1  rc2  vss  rppd  w=0.5u l=26u
+xrc3   rc2  rp   vss  rppd  w=0.5u l=26u
 
 * ----------------------------------------------------------------------------
-* Signal gain, two stages of about 3.3
+* Signal gain, two degenerated stages of about 3.3
 * ----------------------------------------------------------------------------
-xs1p   s1n  m1p  t1s vss sg13_lv_nmos w=8u    l=0.5u         $ 4 um2, loads m1 little
-xs1n   s1p  m1n  t1s vss sg13_lv_nmos w=8u    l=0.5u
-xl1p   vdd  s1p  vss rppd  w=0.5u l=90u
-xl1n   vdd  s1n  vss rppd  w=0.5u l=90u
-xs2p   s2n  s1p  t2s vss sg13_lv_nmos w=16u   l=1u
-xs2n   s2p  s1n  t2s vss sg13_lv_nmos w=16u   l=1u
-xl2p   vdd  s2p  vss rppd  w=0.5u l=90u
-xl2n   vdd  s2n  vss rppd  w=0.5u l=90u
+* Degeneration keeps the second stage linear up to about 30 mV at m1.
+xs1p   s1n  m1p  t1sp vss  sg13_lv_nmos w=8u    l=1u           $ 8 um2 for offset
+xs1n   s1p  m1n  t1sn vss  sg13_lv_nmos w=8u    l=1u
+xd1s   t1sp t1sn vss  rhigh w=0.5u l=12u                        $ gm R/2 about 1.5
+xl1sp  vdd  s1p  vss  rhigh w=0.5u l=34u                        $ 92 kohm
+xl1sn  vdd  s1n  vss  rhigh w=0.5u l=34u
+xs2p   s2n  s1p  t2sp vss  sg13_lv_nmos w=8u    l=1u
+xs2n   s2p  s1n  t2sn vss  sg13_lv_nmos w=8u    l=1u
+xd2s   t2sp t2sn vss  rhigh w=0.5u l=12u
+xl2sp  vdd  s2p  vss  rhigh w=0.5u l=34u
+xl2sn  vdd  s2n  vss  rhigh w=0.5u l=34u
 
 * ----------------------------------------------------------------------------
 * Reference gain, the same stages
 * ----------------------------------------------------------------------------
-* Same W/L and current as the signal side, so the same gm, but larger: the
-* reference offset adds directly to the set amplitude.
-xr1p   q1n  rp   t1r vss sg13_lv_nmos w=32u   l=2u
-xr1n   q1p  rn   t1r vss sg13_lv_nmos w=32u   l=2u
-xk1p   vdd  q1p  vss rppd  w=0.5u l=90u
-xk1n   vdd  q1n  vss rppd  w=0.5u l=90u
-xr2p   q2n  q1p  t2r vss sg13_lv_nmos w=16u   l=1u
-xr2n   q2p  q1n  t2r vss sg13_lv_nmos w=16u   l=1u
-xk2p   vdd  q2p  vss rppd  w=0.5u l=90u
-xk2n   vdd  q2n  vss rppd  w=0.5u l=90u
+* The first pair is four times larger at the same W/L, because its offset adds
+* straight to the set amplitude.
+xr1p   q1n  rp   t1rp vss  sg13_lv_nmos w=32u   l=4u
+xr1n   q1p  rn   t1rn vss  sg13_lv_nmos w=32u   l=4u
+xd1r   t1rp t1rn vss  rhigh w=0.5u l=12u
+xk1p   vdd  q1p  vss  rhigh w=0.5u l=34u
+xk1n   vdd  q1n  vss  rhigh w=0.5u l=34u
+xr2p   q2n  q1p  t2rp vss  sg13_lv_nmos w=8u    l=1u
+xr2n   q2p  q1n  t2rn vss  sg13_lv_nmos w=8u    l=1u
+xd2r   t2rp t2rn vss  rhigh w=0.5u l=12u
+xk2p   vdd  q2p  vss  rhigh w=0.5u l=34u
+xk2n   vdd  q2n  vss  rhigh w=0.5u l=34u
+
+* ----------------------------------------------------------------------------
+* Idle first stage on the slave
+* ----------------------------------------------------------------------------
+* The same stage, biased alike, loads the slave's first integrator as the
+* signal stage loads the master's.
+xs1dp  d1n  op   t1dp vss  sg13_lv_nmos w=8u    l=1u
+xs1dn  d1p  on   t1dn vss  sg13_lv_nmos w=8u    l=1u
+xd1d   t1dp t1dn vss  rhigh w=0.5u l=12u
+xl1dp  vdd  d1p  vss  rhigh w=0.5u l=34u
+xl1dn  vdd  d1n  vss  rhigh w=0.5u l=34u
 
 * ----------------------------------------------------------------------------
 * Rectifiers
 * ----------------------------------------------------------------------------
-xsa    vdd  s2p  rs  vss sg13_lv_nmos w=4u    l=2u
-xsb    vdd  s2n  rs  vss sg13_lv_nmos w=4u    l=2u
-xfa    vdd  q2p  rr  vss sg13_lv_nmos w=4u    l=2u
-xfb    vdd  q2n  rr  vss sg13_lv_nmos w=4u    l=2u
-xrsc   rs   vss  cap_cmim w=25.8u l=25.8u                    $ 1 pF
+xsa    vdd  s2p  rs   vss  sg13_lv_nmos w=4u    l=2u
+xsb    vdd  s2n  rs   vss  sg13_lv_nmos w=4u    l=2u
+xfa    vdd  q2p  rr   vss  sg13_lv_nmos w=4u    l=2u
+xfb    vdd  q2n  rr   vss  sg13_lv_nmos w=4u    l=2u
+xrsc   rs   vss  cap_cmim w=25.8u l=25.8u                       $ 1 pF
 xrrc   rr   vss  cap_cmim w=25.8u l=25.8u
 
 * ----------------------------------------------------------------------------
-* Negative-g source, proportional path
+* Negative-g source
 * ----------------------------------------------------------------------------
-* The pair steers its tail to the source mirror while the amplitude is low, so
-* the start current needs no other path and an overshoot can cut it whole.
-xtp    ps   vtn  vss vss sg13_lv_nmos w=1u    l=2u           $ itune/16
-xpa    vdd  rs   ps  vss sg13_lv_nmos w=8u    l=1u
-xpb    pd   rr   ps  vss sg13_lv_nmos w=8u    l=1u
-xpd    pd   pd   vdd vdd sg13_lv_pmos w=2u    l=1u
-xms    vng  pd   vdd vdd sg13_lv_pmos w=3u    l=1u
-xng    vng  vng  vss vss sg13_lv_nmos w=1u    l=2u           $ 1:20 to each negative-g tail
+* The source is fixed, so the start-up conductance is a fixed share of G over
+* the span. Both paths below only subtract from it.
+xms    vng  mx   vdd  vdd  sg13_lv_pmos w=3u    l=1u           $ itune/10.7, 1.9 itune in each negative-g tail
+xng    vng  vng  vss  vss  sg13_lv_nmos w=1u    l=2u           $ 1:20 to each negative-g tail
+
+* ----------------------------------------------------------------------------
+* Proportional path
+* ----------------------------------------------------------------------------
+* Degeneration spreads the pair over about 0.3 V of rs - rr, which keeps the
+* envelope loop's crossover near 1 MHz.
+xtpa   psa  vtn  vss  vss  sg13_lv_nmos w=1u    l=2u           $ itune/16 a side
+xtpb   psb  vtn  vss  vss  sg13_lv_nmos w=1u    l=2u
+xpa    pa   rs   psa  vss  sg13_lv_nmos w=8u    l=1u
+xpb    vdd  rr   psb  vss  sg13_lv_nmos w=8u    l=1u
+xrp    psa  psb  vss  rhigh w=0.5u l=66u                        $ 180 kohm
+xpd    pa   pa   vdd  vdd  sg13_lv_pmos w=2u    l=1u
+xpm    nd   pa   vdd  vdd  sg13_lv_pmos w=2u    l=1u
+xnd    nd   nd   vss  vss  sg13_lv_nmos w=1u    l=2u
+xnm    vng  nd   vss  vss  sg13_lv_nmos w=1u    l=2u
 
 * ----------------------------------------------------------------------------
 * Integral path
 * ----------------------------------------------------------------------------
-xti    qs   vtn  vss vss sg13_lv_nmos w=1u    l=8u           $ itune/64
 * The pair's sources sit near 0.35 V, so the output is folded through
 * mirrors and vi can swing down to the conduction of xsub.
-xia    qa   rs   qs  vss sg13_lv_nmos w=1u    l=4u
-xib    qb   rr   qs  vss sg13_lv_nmos w=1u    l=4u
-xqa    qa   qa   vdd vdd sg13_lv_pmos w=1u    l=4u
-xqb    qb   qb   vdd vdd sg13_lv_pmos w=1u    l=4u
-xqa1   vi   qa   vdd vdd sg13_lv_pmos w=1u    l=4u
-xqb1   qn   qb   vdd vdd sg13_lv_pmos w=1u    l=4u
-xqn    qn   qn   vss vss sg13_lv_nmos w=1u    l=4u
-xqn1   vi   qn   vss vss sg13_lv_nmos w=1u    l=4u
-xint   vi   vss  cap_cmim w=25.8u l=25.8u                    $ 1 pF
-xsub   vng  vi   vss vss sg13_lv_nmos w=1u    l=2u
+xti    qs   vtn  vss  vss  sg13_lv_nmos w=1u    l=8u           $ itune/64
+xia    qa   rs   qs   vss  sg13_lv_nmos w=1u    l=4u
+xib    qb   rr   qs   vss  sg13_lv_nmos w=1u    l=4u
+xqa    qa   qa   vdd  vdd  sg13_lv_pmos w=1u    l=4u
+xqb    qb   qb   vdd  vdd  sg13_lv_pmos w=1u    l=4u
+xqa1   vi   qa   vdd  vdd  sg13_lv_pmos w=1u    l=4u
+xqb1   qn   qb   vdd  vdd  sg13_lv_pmos w=1u    l=4u
+xqn    qn   qn   vss  vss  sg13_lv_nmos w=1u    l=4u
+xqn1   vi   qn   vss  vss  sg13_lv_nmos w=1u    l=4u
+xint   vi   vss  cap_cmim w=36.5u l=36.5u                       $ 2 pF, zero well below crossover
+xsub   vng  vi   su   vss  sg13_lv_nmos w=2u    l=1u
+xrsu   su   vss  vss  rhigh w=0.5u l=37u                        $ 100 kohm, fixes the integral gain
 
 * ----------------------------------------------------------------------------
 * Reset
 * ----------------------------------------------------------------------------
 * vi is held just under the conduction of xsub, not at vss, so after enable
 * it needs no long slew before the integral path acts.
-xzp    vz   mx   vdd vdd sg13_lv_pmos w=0.5u  l=2u           $ itune/128
-xz     vz   vz   vss vss sg13_lv_nmos w=4u    l=2u           $ xsub then carries itune/512
-xeni   enb  en   vdd vdd sg13_lv_pmos w=0.5u  l=0.13u
-xenn   enb  en   vss vss sg13_lv_nmos w=0.3u  l=0.13u
-xrst   vi   enb  vz  vss sg13_lv_nmos w=0.3u  l=0.13u
+xzp    vz   mx   vdd  vdd  sg13_lv_pmos w=0.5u  l=2u           $ itune/128
+xz     vz   vz   vss  vss  sg13_lv_nmos w=4u    l=1u
+xeni   enb  en   vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xenn   enb  en   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xrst   vi   enb  vz   vss  sg13_lv_nmos w=0.3u  l=0.13u
 .ends amp_loop

@@ -76,9 +76,6 @@ xsqb  vdd vss outp outn outn outp vtb   cfs1b gm_half n=1 wt=0.8u tl=4u   wl=4u 
 * idle copies of the master's extra devices
 xsna  vdd vss outp outn outp outn vss   vdd   gm_half n=5 rl=15u
 xsnb  vdd vss outp outn outp outn vss   vdd   gm_half n=5 rl=15u
-* Every terminal is tied, so the copy leaves no floating node for the operating point.
-xsra  vdd  outp vdd vss sg13_lv_nmos w=1.2u l=1u                         $ as the input pair in amp_loop
-xsrb  vdd  outn vdd vss sg13_lv_nmos w=1.2u l=1u
 xsk   outp vss  sk  vss sg13_lv_nmos w=1u   l=0.13u
 xskd  sk   vdd  vss vss sg13_lv_nmos w=0.3u l=0.13u                      $ holds sk as xmkd holds mk
 xskc  sk   vss  cap_cmim w=2.6u l=2.6u

@@ -35,7 +35,7 @@ rsn    vcm  inn  100
 xcore  vdd vss vcm inp inn outp outn s2p s2n m1p m1n m2p m2n cfs1 cfs2 cfm1 cfm2 itune vng kick rng rngb gmc_core
 * The master is held just below its running point: vng a little under the
 * settled value keeps the operating point a damped one, so AC is meaningful.
-xamp   vdd vss m1p m1n iba en vngx itune icga amp_loop
+xamp   vdd vss m1p m1n outp outn iba en vngx itune icga amp_loop
 icga   vdd icga 4u
 vngs   vng   0  {vngv}
 clp    outp 0 50f

@@ -46,7 +46,7 @@ xcs1   vdd vss outp outn vcm ib1 cfs1 cmfb_amp
 xcs2   vdd vss s2p  s2n  vcm ib2 cfs2 cmfb_amp
 xcm1   vdd vss m1p  m1n  vcm ib3 cfm1 cmfb_amp
 xcm2   vdd vss m2p  m2n  vcm ib4 cfm2 cmfb_amp
-xamp   vdd vss m1p m1n iba en vng itune icga amp_loop
+xamp   vdd vss m1p m1n outp outn iba en vng itune icga amp_loop
 clp    outp 0 50f
 cln    outn 0 50f
 cmp    m1p  0 50f
@@ -55,7 +55,7 @@ cmn    m1n  0 50f
 .tran 0.2n {tstop} 0 1n
 
 .control
-save v(m1p) v(m1n) v(vng) i(vdd) v(xamp.rs) v(xamp.rr) v(xamp.vi) v(xamp.rp) v(xamp.rn) v(xamp.s1p) v(xamp.s2p) v(xamp.q2p) v(xamp.q2n) i(vicgm)
+save v(m1p) v(m1n) v(vng) i(vdd) v(xamp.rs) v(xamp.rr) v(xamp.rp) v(xamp.rn) v(xamp.s1p) v(xamp.s2p) v(xamp.q2p) v(xamp.q2n) v(xamp.vi) i(vicgm)
 run
 let vd = v(m1p) - v(m1n)
 let te = time[length(time)-1]
@@ -89,7 +89,7 @@ echo "vng_v = $&vngv"
 echo "idd_ua = $&idd"
 meas tran rsv avg v(xamp.rs) from=$&t4 to=$&te
 meas tran rrv avg v(xamp.rr) from=$&t4 to=$&te
-meas tran viv avg v(xamp.vi) from=$&t4 to=$&te
+
 meas tran vref avg v(xamp.rp)-v(xamp.rn) from=$&t4 to=$&te
 meas tran icg avg i(vicgm) from=$&t4 to=$&te
 wrdata core_master.txt vd v(vng) v(xamp.rs) v(xamp.rr) v(xamp.vi)
