@@ -57,7 +57,7 @@ def deck(env):
         "xout outp outn next_stage",
 
         "* the corner's constant-gm current, into the V-to-I's input diodes",
-        "xcgm vdd 0 en icgm cgm_bias",
+        "xcgm vdd 0 en icgm icga cgm_bias",
         "vicgm icgm icgmd 0",
         "xdc icgmd icgmd nm 0 sg13_lv_nmos w=1u l=1u m=40",
         "xdio nm nm 0 0 sg13_lv_nmos w=1u l=2u m=40",

@@ -28,7 +28,7 @@ def converter_deck(env, itune, v_control, pump, analysis, output):
         tuning.header(env),
         *stimuli,
         "vmeas itx itune 0",
-        "xcgm vdd 0 en icgm cgm_bias",
+        "xcgm vdd 0 en icgm icga cgm_bias",
         "xv2i vdd 0 en vctl icgm itx icp flo fhi v2i",
         "xcp vdd 0 up upb dn dnb icp rng rngb vctl chargepump",
         f"vvctl vctl 0 {v_control:.5f}",

@@ -15,7 +15,7 @@ from meas.waveform import MeasureError, read_wrdata, rise_time, window_mean  # n
 T_ENABLE = 100e-9
 T_STOP = 2.5e-6
 TOLERANCE = 0.01
-SPAN = {"low": 0.55, "high": 1.9}
+SPAN = {"low": 0.5, "high": 2.1}
 COUNTED = 2e-6                   # masters counted over the record's last 2 us
 SEED = 64e-6                     # differential start of each master, volts
 BIAS_NODES = ["vpre", "icgm", "itune", "icp", "ibc1", "iba", "ibs",
@@ -78,7 +78,7 @@ def masters_deck(env):
         "rkick kick 0 100",
 
         "* the corner's constant-gm current, into the V-to-I's input diodes",
-        "xcgm vdd 0 vdd icgm cgm_bias",
+        "xcgm vdd 0 vdd icgm icga cgm_bias",
         "vicgm icgm icgmd 0",
         "xdc icgmd icgmd nm 0 sg13_lv_nmos w=1u l=1u m=40",
         "xdio nm nm 0 0 sg13_lv_nmos w=1u l=2u m=40",

@@ -8,7 +8,7 @@
 
 * bias and tuning current
 xbias  vdd vss en iref range rng rngb ena vcm vpre ibc1 ibc2 ibc3 ibc4 iba ibs  bias
-xcgm   vdd vss ena icgm                                                  cgm_bias
+xcgm   vdd vss ena icgm icga                                             cgm_bias
 xv2i   vdd vss ena vctl icgm itune icp flo fhi                           v2i
 
 * filter and master

@@ -15,13 +15,13 @@ xinvn  enb   en    vss   vss  sg13_lv_nmos w=0.5u l=0.13u          $ logic only
 * The kit NMOS has a low output resistance, so every mirror
 * output with a large drain swing is cascoded from a stacked diode.
 xdc    icgm  icgm  nm    vss  sg13_lv_nmos w=1u l=1u m=40          $ cascode diode, puts nm at one Vgs
-xdio   nm    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=40          $ 0.25 uA a unit, small so nm settles in tens of ns
-xfix   fx    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=22          $ fixed part, f floor 0.55
-xfixc  pd    icgm  fx    vss  sg13_lv_nmos w=1u l=1u m=22          $ cascode, holds fx at nm
-xtla   sa    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=17          $ control-side tail, sets f = 1 near vr
-xtlb   sb    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=33          $ reference-side tail, 1.25 here is 1.35 at the ceiling Vds
-xslo   lx    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=23          $ floor flag at f = 0.575
-xsloc  nlo   icgm  lx    vss  sg13_lv_nmos w=1u l=1u m=23          $ cascode
+xdio   nm    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=40          $ 0.3 uA a unit, small so nm settles in tens of ns
+xfix   fx    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=12          $ fixed part, 0.3 of icgm, floor 0.48 after the output gain
+xfixc  pd    icgm  fx    vss  sg13_lv_nmos w=1u l=1u m=12          $ cascode, holds fx at nm
+xtla   sa    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=15          $ control-side tail
+xtlb   sb    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=31          $ reference-side tail, ceiling flag at 2.12 or more at low tail Vds (ss_cold)
+xslo   lx    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=13          $ floor flag one unit above the fixed part, f = 0.51
+xsloc  nlo   icgm  lx    vss  sg13_lv_nmos w=1u l=1u m=13          $ cascode
 xshi   nhi   nm    vss   vss  sg13_lv_nmos w=1u l=2u m=1           $ ceiling flag at 2.5% of icgm left on the reference side
 
 * ----------------------------------------------------------------------------
@@ -54,10 +54,10 @@ cvr    vr    vss   5f                                               $ wire estim
 * ----------------------------------------------------------------------------
 * PMOS output mirrors
 * ----------------------------------------------------------------------------
-xpd    pd    pd    vdd   vdd  sg13_lv_pmos w=10u l=2u m=4          $ wide, keeps pd high for xm1 at 1.08 V
-xpo1   itune pd    vdd   vdd  sg13_lv_pmos w=10u l=2u m=4           $ long L, copies agree within 1%
-xpo2   icp   pd    vdd   vdd  sg13_lv_pmos w=10u l=2u m=4           $ matched to xpo1
-xplo   nlo   pd    vdd   vdd  sg13_lv_pmos w=10u l=2u m=4           $ floor flag copy
+xpd    pd    pd    vdd   vdd  sg13_lv_pmos w=10u l=2u m=7          $ wide, keeps pd high for xm1 at 1.08 V
+xpo1   itune pd    vdd   vdd  sg13_lv_pmos w=10u l=2u m=11          $ 11:7 output gain sets the 4.2:1 span
+xpo2   icp   pd    vdd   vdd  sg13_lv_pmos w=10u l=2u m=7           $ 7:11 of itune keeps Icp times Kvco as before
+xplo   nlo   pd    vdd   vdd  sg13_lv_pmos w=10u l=2u m=7           $ floor flag copy
 xpr    pr    pr    vdd   vdd  sg13_lv_pmos w=10u l=2u m=4           $ reference-side current
 xphi   nhi   pr    vdd   vdd  sg13_lv_pmos w=10u l=2u m=4           $ ceiling flag copy
 

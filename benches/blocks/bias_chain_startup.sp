@@ -63,7 +63,7 @@ vsd    vsd   0     0.3
 * ============================================================================
 * Constant-gm bias, v2i and the loop filter held at vpre
 * ============================================================================
-xcgm   vdd   vss   ena   icgm  cgm_bias
+xcgm   vdd   vss   ena   icgm  icga  cgm_bias
 vic    icgm  icg   0
 xv2i   vdd   vss   ena   vctl  icg   itune icp   flo   fhi  v2i
 xlf    vdd   vss   vctl  rng   rngb  pre   vpre  loop_filter

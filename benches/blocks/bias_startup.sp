@@ -43,7 +43,7 @@ xinl2  l2    rngb  vdd   vss   sg13g2_inv_1
 * precharge path: loop-filter C1 through the pre switch, and the v2i input
 rsw    vpre  vctl  2k
 cc1    vctl  vss   20p
-xcgm   vdd   vss   ena   icgm  cgm_bias
+xcgm   vdd   vss   ena   icgm  icga  cgm_bias
 vic    icgm  icg   0
 xv2i   vdd   vss   ena   vctl  icg   it    ip    flo   fhi  v2i
 vit    it    itd   0

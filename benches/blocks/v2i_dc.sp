@@ -20,9 +20,11 @@ rctl   vcs   vctl  25k
 * Source, device under test and loads
 * ============================================================================
 * itune drives a small diode (high Vgs) and icp a wide one (low Vgs), so the
-* two copies see the widest Vds difference of the clients.
-xcgm   vdd   vss   en    ic    cgm_bias
+* two copies see the widest Vds difference of the clients. icp is 7/11 of itune,
+* so the mismatch is read on icp scaled by 11/7.
+xcgm   vdd   vss   en    ic    ica   cgm_bias
 vic    ic    icgm  0
+xica   ica   ica   vss   vss   sg13_lv_nmos w=1u l=2u m=4
 xdut   vdd   vss   en    vctl  icgm  it    ip    flo   fhi  v2i
 vit    it    itd   0
 vip    ip    ipd   0
@@ -34,7 +36,7 @@ cfhi   fhi   vss   2f
 .control
 dc vctls 0.2 1.0 0.005
 let f     = i(vit)/i(vic)
-let mis   = 100*(i(vip)-i(vit))/i(vit)
+let mis   = 100*(i(vip)*11/7-i(vit))/i(vit)
 meas dc f_floor find f at=0.2
 meas dc f_ceil  find f at=1.0
 let lo = 1.03*f_floor
