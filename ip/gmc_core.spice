@@ -8,11 +8,11 @@
 * One half of a transconductor: n units in parallel, each a degenerated NMOS
 * pair on split tails with PMOS loads. A unit carries a quarter of itune a
 * side. Current from ip flows out of on, so an inverting cell swaps op and on.
-.subckt gm_half vdd vss ip in op on tail load n=1 wp=0.7u pl=1u wt=4u tl=2u wl=32u ll=4u rl=75u
+.subckt gm_half vdd vss ip in op on tail load n=1 wp=0.7u pl=1u wt=8u tl=2u wl=32u ll=4u rl=75u
 xpp   on   ip   sp   vss  sg13_lv_nmos w={wp*n} l={pl} ng={n}            $ Vov 0.1 V at the ff_cold lock point, 0.23 V at the ss_hot span top
 xpn   op   in   sn   vss  sg13_lv_nmos w={wp*n} l={pl} ng={n}
 xdeg  sp   sn   vss       rppd w=1u l={rl}                               $ gm R/2 about 0.3
-xtp   sp   tail vss  vss  sg13_lv_nmos w={wt*n} l={tl} ng={n}            $ 8 um2 a unit, keeps the gate load on itune near 13 pF
+xtp   sp   tail vss  vss  sg13_lv_nmos w={wt*n} l={tl} ng={n}            $ W/L 4 keeps 0.1 V of margin at the ss_hot span top
 xtn   sn   tail vss  vss  sg13_lv_nmos w={wt*n} l={tl} ng={n}
 xlp   op   load vdd  vdd  sg13_lv_pmos w={wl*n} l={ll} ng={2*n}          $ long for output resistance, wide for 0.1 V of margin at the span top
 xln   on   load vdd  vdd  sg13_lv_pmos w={wl*n} l={ll} ng={2*n}
@@ -26,8 +26,12 @@ cwt   sn   vss  {2f*n}                                                   $ wire 
 .subckt gmc_core vdd vss vcm inp inn outp outn s2p s2n m1p m1n m2p m2n
 + cfs1 cfs2 cfm1 cfm2 itune vng kick rng rngb
 
-* tuning-current diode
-xdiode itune itune vss vss sg13_lv_nmos w=16u l=2u ng=4                  $ four unit tails, so a unit copies itune/4
+* tuning-current input
+* The tails run at the pairs' source voltage, far below a diode's Vgs, so the
+* input is a replica: four pair devices with their gates at vcm hold four unit
+* tails at the tails' own drain voltage, and the copy holds at every corner.
+xrep   itune  vcm   xr    vss sg13_lv_nmos w=2.8u l=1u ng=4               $ four pair devices
+xdiode xr     itune vss   vss sg13_lv_nmos w=32u  l=2u ng=4               $ four unit tails, so a unit copies itune/4
 cwitune itune vss 30f                                                    $ wire estimate
 
 * half B gates
@@ -54,8 +58,8 @@ xscfm2o cfm2b  rng  vdd   vdd sg13_lv_pmos w=1u l=0.13u
 * Slave biquad
 * ----------------------------------------------------------------------------
 * Gm1, G/10 for 0 dB, one unit 1.2 times as wide
-xs1a  vdd vss inp  inn  outp outn itune cfs1  gm_half n=1 wp=0.84u wt=4.8u wl=38.4u rl=62.5u
-xs1b  vdd vss inp  inn  outp outn vtb   cfs1b gm_half n=1 wp=0.84u wt=4.8u wl=38.4u rl=62.5u
+xs1a  vdd vss inp  inn  outp outn itune cfs1  gm_half n=1 wp=0.84u wt=9.6u wl=38.4u rl=62.5u
+xs1b  vdd vss inp  inn  outp outn vtb   cfs1b gm_half n=1 wp=0.84u wt=9.6u wl=38.4u rl=62.5u
 
 * Gm2
 xs2a  vdd vss outp outn s2p  s2n  itune cfs2  gm_half n=12 rl=6.25u
@@ -70,8 +74,8 @@ xs3b  vdd vss s2p  s2n  outn outp vtb   cfs1b gm_half n=12 rl=6.25u
 * Gq is one unit run at 1/28 (half A) and 1/10 (half B) of the unit
 * current, tail and loads narrowed alike. Its pair stays the unit's, so it adds
 * no slower pole than the unit's own.
-xsqa  vdd vss outp outn outn outp itune cfs1  gm_half n=1 wt=0.3u tl=4.2u wl=2u ll=7u
-xsqb  vdd vss outp outn outn outp vtb   cfs1b gm_half n=1 wt=0.8u tl=4u   wl=4u ll=5u
+xsqa  vdd vss outp outn outn outp itune cfs1  gm_half n=1 wt=0.6u tl=4.2u wl=2u ll=7u
+xsqb  vdd vss outp outn outn outp vtb   cfs1b gm_half n=1 wt=1.6u tl=4u   wl=4u ll=5u
 
 * idle copies of the master's extra devices
 xsna  vdd vss outp outn outp outn vss   vdd   gm_half n=5 rl=15u
@@ -95,8 +99,8 @@ cws2n  s2n  vss 20f                                                      $ wire 
 * Master biquad
 * ----------------------------------------------------------------------------
 * dummy Gm1, inputs at vcm
-xm1a  vdd vss vcm  vcm  m1p  m1n  itune cfm1  gm_half n=1 wp=0.84u wt=4.8u wl=38.4u rl=62.5u
-xm1b  vdd vss vcm  vcm  m1p  m1n  vtb   cfm1b gm_half n=1 wp=0.84u wt=4.8u wl=38.4u rl=62.5u
+xm1a  vdd vss vcm  vcm  m1p  m1n  itune cfm1  gm_half n=1 wp=0.84u wt=9.6u wl=38.4u rl=62.5u
+xm1b  vdd vss vcm  vcm  m1p  m1n  vtb   cfm1b gm_half n=1 wp=0.84u wt=9.6u wl=38.4u rl=62.5u
 
 * Gm2
 xm2a  vdd vss m1p  m1n  m2p  m2n  itune cfm2  gm_half n=12 rl=6.25u
@@ -107,8 +111,8 @@ xm3a  vdd vss m2p  m2n  m1n  m1p  itune cfm1  gm_half n=12 rl=6.25u
 xm3b  vdd vss m2p  m2n  m1n  m1p  vtb   cfm1b gm_half n=12 rl=6.25u
 
 * idle damping cell, tails and loads off
-xmqa  vdd vss m1p  m1n  m1n  m1p  vss   vdd   gm_half n=1 wt=0.3u tl=4.2u wl=2u ll=7u
-xmqb  vdd vss m1p  m1n  m1n  m1p  vss   vdd   gm_half n=1 wt=0.8u tl=4u   wl=4u ll=5u
+xmqa  vdd vss m1p  m1n  m1n  m1p  vss   vdd   gm_half n=1 wt=0.6u tl=4.2u wl=2u ll=7u
+xmqb  vdd vss m1p  m1n  m1n  m1p  vss   vdd   gm_half n=1 wt=1.6u tl=4u   wl=4u ll=5u
 
 * negative-g pair, tail set by the amplitude loop
 xmna  vdd vss m1p  m1n  m1p  m1n  vng   vngp  gm_half n=5 rl=15u
@@ -117,7 +121,7 @@ xmnb  vdd vss m1p  m1n  m1p  m1n  vngb  vngpb gm_half n=5 rl=15u
 * negative-g loads
 * The pair gets its own loads, mirrored from its tail current, so the amplitude
 * loop moves no common-mode current through the CMFB of m1.
-xngm   vngp  vng  vss  vss sg13_lv_nmos w=20u    l=2u ng=5               $ copy of one negative-g tail
+xngm   vngp  vng  vss  vss sg13_lv_nmos w=40u    l=2u ng=5               $ copy of one negative-g tail
 xngp   vngp  vngp vdd  vdd sg13_lv_pmos w=160u   l=4u ng=10              $ five load units
 xsngp  vngpb rngb vngp vdd sg13_lv_pmos w=2u l=0.13u
 xsngn  vngpb rng  vngp vss sg13_lv_nmos w=1u l=0.13u
