@@ -73,7 +73,6 @@ def deck(env):
         "xcmm1 vdd 0 m1p m1n vcm ibc3 cfm1 cmfb_amp",
         "xcmm2 vdd 0 m2p m2n vcm ibc4 cfm2 cmfb_amp",
         "xamp vdd 0 m1p m1n outp outn iba ena vng itune icga amp_loop",
-        "ficga 0 icga vicgm 0.423",
         "xsq vdd 0 m1p m1n ibs mclk squarer",
         "cw_itune itune 0 15f",
         "cw_vcm vcm 0 20f",

@@ -13,12 +13,10 @@ xcmm1  vdd vss m1p m1n vcm ibc3 cfm1                                     cmfb_am
 xcmm2  vdd vss m2p m2n vcm ibc4 cfm2                                     cmfb_amp
 xamp   vdd vss m1p m1n outp outn iba ena vng itune icga                        amp_loop
 
-* detector bias, a bench copy of the constant-gm current scaled to 4 uA at tt
-xcgm   vdd vss ena icgm                                                  cgm_bias
-vicgm  icgm icgmd 0
-xdc    icgmd icgmd nm  vss sg13_lv_nmos w=1u l=1u m=40
+* constant-gm bias for the detector; icgm goes into copies of the V-to-I's input diodes
+xcgm   vdd vss ena icgm icga                                             cgm_bias
+xdc    icgm  icgm  nm  vss sg13_lv_nmos w=1u l=1u m=40
 xdio   nm    nm    vss vss sg13_lv_nmos w=1u l=2u m=40
-ficga  vss icga vicgm 0.423
 xsq    vdd vss m1p m1n ibs mclk                                          squarer
 cw_itune itune vss 15f
 cw_vcm   vcm   vss 20f

@@ -59,7 +59,6 @@ xcms2  vdd 0 s2p s2n vcm ibc2 cfs2x                                      cmfb_am
 xcmm1  vdd 0 m1p m1n vcm ibc3 cfm1x                                      cmfb_amp
 xcmm2  vdd 0 m2p m2n vcm ibc4 cfm2x                                      cmfb_amp
 xamp   vdd 0 m1p m1n outp outn iba ena vng itune icga                           amp_loop
-ficga  0 icga vicgm 0.423
 xsq    vdd 0 m1p m1n ibs mclk                                            squarer
 
 * loop breaks: series voltage and shunt current injection at each CMFB output

@@ -18,11 +18,11 @@ xt2rp  t2rp icga vss  vss  sg13_lv_nmos w=2u    l=2u
 xt2rn  t2rn icga vss  vss  sg13_lv_nmos w=2u    l=2u
 xt1dp  t1dp icga vss  vss  sg13_lv_nmos w=2u    l=2u
 xt1dn  t1dn icga vss  vss  sg13_lv_nmos w=2u    l=2u
-xtrs   rs   icga vss  vss  sg13_lv_nmos w=1u    l=8u           $ icga/8, droop 12 mV a half period at 21.4 MHz
-xtrr   rr   icga vss  vss  sg13_lv_nmos w=1u    l=8u
+xtrs   rs   icga vss  vss  sg13_lv_nmos w=1u    l=2u           $ icga/2, lets rs fall with the envelope
+xtrr   rr   icga vss  vss  sg13_lv_nmos w=1u    l=2u
 
 * tuning current
-xmx    mx   vtn  vss  vss  sg13_lv_nmos w=4u    l=2u           $ itune/4, as one unit tail side
+xmx    mx   vtn  vss  vss  sg13_lv_nmos w=8u    l=2u           $ itune/4, as one unit tail side
 xmd    mx   mx   vdd  vdd  sg13_lv_pmos w=8u    l=1u
 
 * reference current
@@ -39,7 +39,7 @@ xoap   og   mx   vdd  vdd  sg13_lv_pmos w=16u   l=1u           $ itune/2
 xoa    og   og   vss  vss  sg13_lv_nmos w=1.4u  l=1u  ng=2     $ two pair devices
 xob    rn   og   ob   vss  sg13_lv_nmos w=22.4u l=1u  ng=32
 xr3    ob   vss  vss  rhigh w=1u l=50u
-xr2    rp   rn   vss  rhigh w=1u l=5u
+xr2    rp   rn   vss  rhigh w=1u l=2.5u
 * rp sits near vcm
 xrc1   vdd  rc1  vss  rppd  w=0.5u l=26u
 xrc2   rc1  rc2  vss  rppd  w=0.5u l=26u
@@ -100,32 +100,39 @@ xrrc   rr   vss  cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------------
 * Negative-g source
 * ----------------------------------------------------------------------------
-* The source is fixed, so the start-up conductance is a fixed share of G over
-* the span. Both paths below only subtract from it.
-xms    vng  mx   vdd  vdd  sg13_lv_pmos w=3u    l=1u           $ itune/10.7, 1.9 itune in each negative-g tail
-xng    vng  vng  vss  vss  sg13_lv_nmos w=1u    l=2u           $ 1:20 to each negative-g tail
+* A fixed source, plus or minus the proportional path, less the integral
+* path, into the diode nx. vng carries 3 pF of tail gates, which the diode
+* alone charged in 120 ns and the envelope loop squegged, so a follower
+* drives vng and the diode's gate.
+xms    nx   mx   vdd  vdd  sg13_lv_pmos w=1.4u  l=1u           $ itune/24
+xng    nx   vng  vss  vss  sg13_lv_nmos w=8u    l=2u           $ 1:5 to each negative-g tail
+xngf   vdd  nx   vng  vss  sg13_lv_nmos w=4u    l=0.5u
+xngb   vng  icga vss  vss  sg13_lv_nmos w=2u    l=2u           $ icga, keeps the follower on
 
 * ----------------------------------------------------------------------------
 * Proportional path
 * ----------------------------------------------------------------------------
-* Degeneration spreads the pair over about 0.3 V of rs - rr, which keeps the
-* envelope loop's crossover near 1 MHz.
-xtpa   psa  vtn  vss  vss  sg13_lv_nmos w=1u    l=2u           $ itune/16 a side
-xtpb   psb  vtn  vss  vss  sg13_lv_nmos w=1u    l=2u
+* rr above rs sources into nx, rs above rr sinks from it, so an overshoot
+* cuts the source whole. Degeneration spreads the pair over about 0.3 V of
+* rs - rr.
+xtpa   psa  vtn  vss  vss  sg13_lv_nmos w=2.7u  l=2u           $ itune/12 a side
+xtpb   psb  vtn  vss  vss  sg13_lv_nmos w=2.7u  l=2u
 xpa    pa   rs   psa  vss  sg13_lv_nmos w=8u    l=1u
-xpb    vdd  rr   psb  vss  sg13_lv_nmos w=8u    l=1u
-xrp    psa  psb  vss  rhigh w=0.5u l=66u                        $ 180 kohm
-xpd    pa   pa   vdd  vdd  sg13_lv_pmos w=2u    l=1u
-xpm    nd   pa   vdd  vdd  sg13_lv_pmos w=2u    l=1u
-xnd    nd   nd   vss  vss  sg13_lv_nmos w=1u    l=2u
-xnm    vng  nd   vss  vss  sg13_lv_nmos w=1u    l=2u
+xpb    pb   rr   psb  vss  sg13_lv_nmos w=8u    l=1u
+xrp    psa  psb  vss  rhigh w=0.5u l=49u                        $ 133 kohm
+xpad   pa   pa   vdd  vdd  sg13_lv_pmos w=2u    l=1u
+xpam   nd   pa   vdd  vdd  sg13_lv_pmos w=2u    l=1u
+xnd    nd   nd   vss  vss  sg13_lv_nmos w=2u    l=2u
+xnm    nx   nd   vss  vss  sg13_lv_nmos w=2u    l=2u
+xpbd   pb   pb   vdd  vdd  sg13_lv_pmos w=2u    l=1u
+xpbm   nx   pb   vdd  vdd  sg13_lv_pmos w=2u    l=1u
 
 * ----------------------------------------------------------------------------
 * Integral path
 * ----------------------------------------------------------------------------
 * The pair's sources sit near 0.35 V, so the output is folded through
 * mirrors and vi can swing down to the conduction of xsub.
-xti    qs   vtn  vss  vss  sg13_lv_nmos w=1u    l=8u           $ itune/64
+xti    qs   vtn  vss  vss  sg13_lv_nmos w=1u    l=4u           $ itune/64
 xia    qa   rs   qs   vss  sg13_lv_nmos w=1u    l=4u
 xib    qb   rr   qs   vss  sg13_lv_nmos w=1u    l=4u
 xqa    qa   qa   vdd  vdd  sg13_lv_pmos w=1u    l=4u
@@ -135,7 +142,7 @@ xqb1   qn   qb   vdd  vdd  sg13_lv_pmos w=1u    l=4u
 xqn    qn   qn   vss  vss  sg13_lv_nmos w=1u    l=4u
 xqn1   vi   qn   vss  vss  sg13_lv_nmos w=1u    l=4u
 xint   vi   vss  cap_cmim w=36.5u l=36.5u                       $ 2 pF, zero well below crossover
-xsub   vng  vi   su   vss  sg13_lv_nmos w=2u    l=1u
+xsub   nx   vi   su   vss  sg13_lv_nmos w=2u    l=1u
 xrsu   su   vss  vss  rhigh w=0.5u l=37u                        $ 100 kohm, fixes the integral gain
 
 * ----------------------------------------------------------------------------

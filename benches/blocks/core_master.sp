@@ -26,12 +26,11 @@ ib3    vdd ib3 10u
 ib4    vdd ib4 10u
 iba    vdd iba 10u
 ven    ens   0  pwl(0 0 100n 0 100.2n {vdd})
-* constant-gm current for the detector, a bench copy of icgm scaled to 4 uA at tt
-xcgm   vdd vss vdd icgm cgm_bias
+* constant-gm bias; icgm into copies of the V-to-I input diodes, icga to the detector
+xcgm   vdd vss vdd icgm icga cgm_bias
 vicgm  icgm icgmd 0
 xdc    icgmd icgmd nm 0 sg13_lv_nmos w=1u l=1u m=40
 xdio   nm nm 0 0 sg13_lv_nmos w=1u l=2u m=40
-ficga  0 icga vicgm 0.423
 ren    ens   en 100
 vkick  kicks 0  pwl(0 0 500n 0 500.2n {vdd} {500n+tkick} {vdd} {500.2n+tkick} 0)
 rkick  kicks kick 100
@@ -55,7 +54,7 @@ cmn    m1n  0 50f
 .tran 0.2n {tstop} 0 1n
 
 .control
-save v(m1p) v(m1n) v(vng) i(vdd) v(xamp.rs) v(xamp.rr) v(xamp.rp) v(xamp.rn) v(xamp.s1p) v(xamp.s2p) v(xamp.q2p) v(xamp.q2n) v(xamp.vi) i(vicgm)
+save @n.xcore.xmna.xtp.nsg13_lv_nmos[ids] v(m1p) v(m1n) v(vng) i(vdd) v(xamp.rs) v(xamp.rr) v(xamp.rp) v(xamp.rn) v(xamp.s1p) v(xamp.s2p) v(xamp.q2p) v(xamp.q2n) v(xamp.vi) i(vicgm)
 run
 let vd = v(m1p) - v(m1n)
 let te = time[length(time)-1]
@@ -90,8 +89,9 @@ echo "idd_ua = $&idd"
 meas tran rsv avg v(xamp.rs) from=$&t4 to=$&te
 meas tran rrv avg v(xamp.rr) from=$&t4 to=$&te
 
-meas tran vref avg v(xamp.rp)-v(xamp.rn) from=$&t4 to=$&te
+meas tran rpv avg v(xamp.rp) from=$&t4 to=$&te
+meas tran rnv avg v(xamp.rn) from=$&t4 to=$&te
 meas tran icg avg i(vicgm) from=$&t4 to=$&te
-wrdata core_master.txt vd v(vng) v(xamp.rs) v(xamp.rr) v(xamp.vi)
+wrdata core_master.txt vd v(vng) v(xamp.rs) v(xamp.rr) v(xamp.vi) @n.xcore.xmna.xtp.nsg13_lv_nmos[ids]
 .endc
 .end
