@@ -12,7 +12,7 @@ from meas.spice import cpu_seconds, refuse_unknowns      # noqa: E402
 from meas.waveform import (MeasureError, crossings, read_wrdata,  # noqa: E402
                            resample, window_mean)
 
-SPAN = (0.5, 2.1)
+SPAN = (0.44, 2.1)
 
 
 def main():
@@ -50,7 +50,7 @@ def main():
     print(f"lock_us = {t_lock * 1e6:.4f}")
     print(f"itune_ua = {itune * 1e6:.4f}")
 
-    # lock point against the converter's span, 0.5 to 2.1 of the constant-gm current
+    # lock point against the converter's span, 0.44 to 2.1 of the constant-gm current
     factor = itune / abs(window_mean(t, data["icgm"], t[-1] - 1e-6, t[-1]))
     print(f"tuning_factor = {factor:.4f}")
     print(f"span_low_pct = {(factor / SPAN[0] - 1) * 100:.3f}")

@@ -15,7 +15,7 @@ from meas.waveform import MeasureError, read_wrdata, rise_time, window_mean  # n
 T_ENABLE = 100e-9
 T_STOP = 2.5e-6
 TOLERANCE = 0.01
-SPAN = {"low": 0.5, "high": 2.1}
+SPAN = {"low": 0.44, "high": 2.1}
 COUNTED = 2e-6                   # masters counted over the record's last 2 us
 SEED = 64e-6                     # differential start of each master, volts
 BIAS_NODES = ["vpre", "icgm", "itune", "icp", "ibc1", "iba", "ibs",

@@ -589,3 +589,47 @@ F81. On the new core the old amplitude loop let the master squeg in the tt
 lock run: bursts of 180 to 330 mV peak to peak that died between them, so
 the squarer gave one mclk edge and the control voltage ran to the ceiling.
 The loop's gain and set point were sized for the first circuit's units.
+
+F82. The constant-gm bias was first rebuilt as a beta multiplier of unit
+pair devices at the unit's density with the resistor in the wide device's
+source (K = 4). It kept the old corner pattern (the ss_hot to ff_cold
+current ratio was about 1.0 where 1.27 is needed), because the resistor in
+a source reads the source transconductance, and the gm R it set moved 16%
+between weak inversion (ff_cold) and moderate inversion (ss_hot). The
+resistor now sits between the gates with a mirrored sink through it, and
+gm R of one unit holds at 0.61 to 0.64 at every corner. K = 1.25 to 1.5 was
+worse, because mirror errors of 1% to 2% grow by 1/ln K, so K = 2 stays.
+
+F83. The uncascoded gate-shift bias moved icgm by 15% between 1.08 V and
+1.32 V, through DIBL of the wide device and the PMOS drain mismatch.
+Stacked-diode cascodes and longer PMOS brought it to about 3%. With 4 um
+PMOS fingers the bias settled at ss_hot in 0.40 us; 2 um fingers give
+0.22 us.
+
+F84. The V-to-I converter's first count (tails 13:25) flagged its ceiling
+at 1.86 at ss_cold, because the uncascoded tails lose current at the low
+tail Vds there. Tails of 15:31 put the flag at 2.12 or more at every
+corner.
+
+F85. The core's tuning-current diode ran at Vds = Vgs while the tails sit
+at the pair's source voltage, so a unit got 0.95 of itune/4 at ss_hot and
+1.25 at ff_cold, which widened the lock-factor spread by 1.32. The input is
+now a replica: four pair devices with their gates at vcm stacked on four
+unit tails. With it the lock factor at ff_cold fell to the converter's
+floor of 0.48, so the fixed part went from 12 to 11 units (floor 0.43).
+
+F86. The rebuilt amplitude loop (two resistor-loaded stages, overdrive
+replica, follower rectifiers) first squegged at tt between 10 and 110 mV.
+Its proportional pair ran backwards into vng, its integral pair had no
+drain voltage, and with both fixed the envelope still rang with a 1 us
+period at every proportional gain tried. The cause was vng: 3 pF of
+negative-g tail gates charged by the diode's 25 uS, a pole at 1.3 MHz. A
+follower now drives vng from the diode's drain, and the envelope settles
+without ringing.
+
+F87. The max-follower rectifier of the zero-amplitude master shares its
+current between both followers, which lifts rs by about nUt ln 2 (25 mV)
+over a single follower. With the reference at 8 mV (tt, low span end) the
+detector then saw almost no error before the kick, and the master at the
+low span end and at ss_hot started from a weak source of itune/48 or died.
+The fixed source is itune/24 and the proportional path adds to it.

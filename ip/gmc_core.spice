@@ -71,11 +71,11 @@ xs3b  vdd vss s2p  s2n  outn outp vtb   cfs1b gm_half n=12 rl=6.25u
 
 * Gq damping, an inverting cell on its own node
 * The pairs' own output conductance gives about five sixths of the damping, so
-* Gq is one unit run at 1/28 (half A) and 1/10 (half B) of the unit
+* Gq is one unit run at 1/35 (half A) and 1/15 (half B) of the unit
 * current, tail and loads narrowed alike. Its pair stays the unit's, so it adds
 * no slower pole than the unit's own.
-xsqa  vdd vss outp outn outn outp itune cfs1  gm_half n=1 wt=0.6u tl=4.2u wl=2u ll=7u
-xsqb  vdd vss outp outn outn outp vtb   cfs1b gm_half n=1 wt=1.6u tl=4u   wl=4u ll=5u
+xsqa  vdd vss outp outn outn outp itune cfs1  gm_half n=1 wt=0.6u tl=5.2u wl=1.6u ll=7u
+xsqb  vdd vss outp outn outn outp vtb   cfs1b gm_half n=1 wt=1.2u tl=4.5u wl=4u   ll=7.5u
 
 * idle copies of the master's extra devices
 xsna  vdd vss outp outn outp outn vss   vdd   gm_half n=5 rl=15u
@@ -108,8 +108,8 @@ xm3a  vdd vss m2p  m2n  m1n  m1p  itune cfm1  gm_half n=12 rl=6.25u
 xm3b  vdd vss m2p  m2n  m1n  m1p  vtb   cfm1b gm_half n=12 rl=6.25u
 
 * idle damping cell, tails and loads off
-xmqa  vdd vss m1p  m1n  m1n  m1p  vss   vdd   gm_half n=1 wt=0.6u tl=4.2u wl=2u ll=7u
-xmqb  vdd vss m1p  m1n  m1n  m1p  vss   vdd   gm_half n=1 wt=1.6u tl=4u   wl=4u ll=5u
+xmqa  vdd vss m1p  m1n  m1n  m1p  vss   vdd   gm_half n=1 wt=0.6u tl=5.2u wl=1.6u ll=7u
+xmqb  vdd vss m1p  m1n  m1n  m1p  vss   vdd   gm_half n=1 wt=1.2u tl=4.5u wl=4u   ll=7.5u
 
 * negative-g pair, tail set by the amplitude loop
 xmna  vdd vss m1p  m1n  m1p  m1n  vng   vngp  gm_half n=5 rl=15u

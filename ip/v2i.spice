@@ -16,12 +16,12 @@ xinvn  enb   en    vss   vss  sg13_lv_nmos w=0.5u l=0.13u          $ logic only
 * output with a large drain swing is cascoded from a stacked diode.
 xdc    icgm  icgm  nm    vss  sg13_lv_nmos w=1u l=1u m=40          $ cascode diode, puts nm at one Vgs
 xdio   nm    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=40          $ 0.3 uA a unit, small so nm settles in tens of ns
-xfix   fx    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=12          $ fixed part, 0.3 of icgm, floor 0.48 after the output gain
-xfixc  pd    icgm  fx    vss  sg13_lv_nmos w=1u l=1u m=12          $ cascode, holds fx at nm
+xfix   fx    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=11          $ fixed part, 0.275 of icgm, floor 0.43 after the output gain
+xfixc  pd    icgm  fx    vss  sg13_lv_nmos w=1u l=1u m=11          $ cascode, holds fx at nm
 xtla   sa    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=15          $ control-side tail
 xtlb   sb    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=31          $ reference-side tail, ceiling flag at 2.12 or more at low tail Vds (ss_cold)
-xslo   lx    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=13          $ floor flag one unit above the fixed part, f = 0.51
-xsloc  nlo   icgm  lx    vss  sg13_lv_nmos w=1u l=1u m=13          $ cascode
+xslo   lx    nm    vss   vss  sg13_lv_nmos w=1u l=2u m=12          $ floor flag one unit above the fixed part, f = 0.47
+xsloc  nlo   icgm  lx    vss  sg13_lv_nmos w=1u l=1u m=12          $ cascode
 xshi   nhi   nm    vss   vss  sg13_lv_nmos w=1u l=2u m=1           $ ceiling flag at 2.5% of icgm left on the reference side
 
 * ----------------------------------------------------------------------------

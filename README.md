@@ -23,7 +23,7 @@ rectifier inputs and kick switch, so every integrator node is loaded alike.
              +-----------------------------------------------------------------+
    cmfb_amp x4 (source-follower sense)     amp_loop: master amplitude -> negative-g tail
    squarer: master -> mclk                 ref -> pfd <- mclk -> chargepump -> loop_filter -> vctl
-   cgm_bias (unit pair devices, unit rppd) -> v2i (0.5 to 2.1 of icgm, from vctl) -> itune, icp
+   cgm_bias (unit pair devices, unit rppd) -> v2i (0.44 to 2.1 of icgm, from vctl) -> itune, icp
    bias (en and range buffers, iref, vcm)  tune_ctrl: ena, range, ref, mclk, flo, fhi -> pfdrst, pre, kick, lock
 ```
 
@@ -89,7 +89,7 @@ The following table lists the main figures at the typical corner.
 The frequencies are counted from zero crossings. The slave's centre is taken
 where the phase of its response passes through zero in the lock bench's
 ring-down, and where the imaginary part of the inverse response does in the
-offset bench (`meas/frequency.py`). The forced-current benches run at 0.5
+offset bench (`meas/frequency.py`). The forced-current benches run at 0.44
 and 2.1 of each corner's own constant-gm current, and the `im3` and `pll`
 benches at the current that the trim search finds for the reference, each
 printed with the frequency counted there (11.89 uA and 21.400 MHz at tt,
