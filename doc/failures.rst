@@ -633,3 +633,27 @@ over a single follower. With the reference at 8 mV (tt, low span end) the
 detector then saw almost no error before the kick, and the master at the
 low span end and at ss_hot started from a weak source of itune/48 or died.
 The fixed source is itune/24 and the proportional path adds to it.
+
+F88. In the first whole-IP runs of the new core the master never oscillated:
+at enable the tails followed itune within 0.15 us while the CMFB, slewing
+11 pF of load gates with 0.3 uA, moved cf by 0.03 V a microsecond. The
+second integrators fell to 0.05 V, Gm3 went off, the first integrators rose
+to 1.16 V, and both master and slave stayed latched there for the whole
+10 us. Three quarters of every load are now mirrored from a replica of the
+tail current (twelve unit tails into sixteen fixed loads), so the loads
+follow the tails from enable on and the CMFB trims a quarter.
+
+F89. A CMFB with split, rhigh-degenerated tails (6 uA of slew at the old
+small-signal gain) was tried first. Its low gain turned the mismatch of its
+NMOS mirror into an 80 mV common-mode offset, and it unlatched the first
+pair of integrators only to latch them the other way round. The original
+CMFB amplifier stays.
+
+F90. With the loads replica-biased, the common modes of the two
+integrators still swung in antiphase with a period of about 0.4 us and
+growing amplitude. A gate common mode that moves the pair's sources moves
+the tail current through the tail's output conductance, which pulls the
+other integrator's common mode the opposite way, and two such inversions
+make a positive loop beside the CMFBs. Tails of 16u/4u in place of 8u/2u
+(same W/L, half the output conductance) stopped the growth in the whole-IP
+start-up at tt.
