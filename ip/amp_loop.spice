@@ -22,7 +22,7 @@ xtrs   rs   icga vss  vss  sg13_lv_nmos w=1u    l=2u           $ icga/2, lets rs
 xtrr   rr   icga vss  vss  sg13_lv_nmos w=1u    l=2u
 
 * tuning current
-xmx    mx   vtn  vss  vss  sg13_lv_nmos w=8u    l=2u           $ itune/4, as one unit tail side
+xmx    mx   vtn  vss  vss  sg13_lv_nmos w=16u   l=4u           $ itune/4, one unit tail side
 xmd    mx   mx   vdd  vdd  sg13_lv_pmos w=8u    l=1u
 
 * reference current
@@ -51,14 +51,14 @@ xrc3   rc2  rp   vss  rppd  w=0.5u l=26u
 * Degeneration keeps the second stage linear up to about 30 mV at m1.
 xs1p   s1n  m1p  t1sp vss  sg13_lv_nmos w=8u    l=1u           $ 8 um2 for offset
 xs1n   s1p  m1n  t1sn vss  sg13_lv_nmos w=8u    l=1u
-xd1s   t1sp t1sn vss  rhigh w=0.5u l=12u                        $ gm R/2 about 1.5
-xl1sp  vdd  s1p  vss  rhigh w=0.5u l=34u                        $ 92 kohm
-xl1sn  vdd  s1n  vss  rhigh w=0.5u l=34u
+xd1s   t1sp t1sn vss  rhigh w=0.5u l=6u                         $ gm R/2 about 0.8
+xl1sp  vdd  s1p  vss  rhigh w=0.5u l=22u                        $ 60 kohm, keeps the pair saturated at ss_hot
+xl1sn  vdd  s1n  vss  rhigh w=0.5u l=22u
 xs2p   s2n  s1p  t2sp vss  sg13_lv_nmos w=8u    l=1u
 xs2n   s2p  s1n  t2sn vss  sg13_lv_nmos w=8u    l=1u
-xd2s   t2sp t2sn vss  rhigh w=0.5u l=12u
-xl2sp  vdd  s2p  vss  rhigh w=0.5u l=34u
-xl2sn  vdd  s2n  vss  rhigh w=0.5u l=34u
+xd2s   t2sp t2sn vss  rhigh w=0.5u l=6u
+xl2sp  vdd  s2p  vss  rhigh w=0.5u l=22u
+xl2sn  vdd  s2n  vss  rhigh w=0.5u l=22u
 
 * ----------------------------------------------------------------------------
 * Reference gain, the same stages
@@ -67,14 +67,14 @@ xl2sn  vdd  s2n  vss  rhigh w=0.5u l=34u
 * straight to the set amplitude.
 xr1p   q1n  rp   t1rp vss  sg13_lv_nmos w=32u   l=4u
 xr1n   q1p  rn   t1rn vss  sg13_lv_nmos w=32u   l=4u
-xd1r   t1rp t1rn vss  rhigh w=0.5u l=12u
-xk1p   vdd  q1p  vss  rhigh w=0.5u l=34u
-xk1n   vdd  q1n  vss  rhigh w=0.5u l=34u
+xd1r   t1rp t1rn vss  rhigh w=0.5u l=6u
+xk1p   vdd  q1p  vss  rhigh w=0.5u l=22u
+xk1n   vdd  q1n  vss  rhigh w=0.5u l=22u
 xr2p   q2n  q1p  t2rp vss  sg13_lv_nmos w=8u    l=1u
 xr2n   q2p  q1n  t2rn vss  sg13_lv_nmos w=8u    l=1u
-xd2r   t2rp t2rn vss  rhigh w=0.5u l=12u
-xk2p   vdd  q2p  vss  rhigh w=0.5u l=34u
-xk2n   vdd  q2n  vss  rhigh w=0.5u l=34u
+xd2r   t2rp t2rn vss  rhigh w=0.5u l=6u
+xk2p   vdd  q2p  vss  rhigh w=0.5u l=22u
+xk2n   vdd  q2n  vss  rhigh w=0.5u l=22u
 
 * ----------------------------------------------------------------------------
 * Idle first stage on the slave
@@ -83,9 +83,9 @@ xk2n   vdd  q2n  vss  rhigh w=0.5u l=34u
 * signal stage loads the master's.
 xs1dp  d1n  op   t1dp vss  sg13_lv_nmos w=8u    l=1u
 xs1dn  d1p  on   t1dn vss  sg13_lv_nmos w=8u    l=1u
-xd1d   t1dp t1dn vss  rhigh w=0.5u l=12u
-xl1dp  vdd  d1p  vss  rhigh w=0.5u l=34u
-xl1dn  vdd  d1n  vss  rhigh w=0.5u l=34u
+xd1d   t1dp t1dn vss  rhigh w=0.5u l=6u
+xl1dp  vdd  d1p  vss  rhigh w=0.5u l=22u
+xl1dn  vdd  d1n  vss  rhigh w=0.5u l=22u
 
 * ----------------------------------------------------------------------------
 * Rectifiers
@@ -100,14 +100,14 @@ xrrc   rr   vss  cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------------
 * Negative-g source
 * ----------------------------------------------------------------------------
-* A fixed source, plus or minus the proportional path, less the integral
-* path, into the diode nx. vng carries 3 pF of tail gates, which the diode
-* alone charged in 120 ns and the envelope loop squegged, so a follower
-* drives vng and the diode's gate.
+* A fixed source, plus or minus the proportional path, into the diode nx.
+* vng carries 3 pF of tail gates, which the diode alone charged in 120 ns
+* and the envelope loop squegged, so a follower drives vng and the diode's
+* gate.
 xms    nx   mx   vdd  vdd  sg13_lv_pmos w=1.4u  l=1u           $ itune/24
 xng    nx   vng  vss  vss  sg13_lv_nmos w=8u    l=2u           $ 1:5 to each negative-g tail
-xngf   vdd  nx   vng  vss  sg13_lv_nmos w=4u    l=0.5u
-xngb   vng  icga vss  vss  sg13_lv_nmos w=2u    l=2u           $ icga, keeps the follower on
+xngf   vdd  nx   vng  vss  sg13_lv_nmos w=20u   l=0.5u         $ wide, so nx sits low enough for the sources at 1.08 V
+xngb   vng  icga vss  vss  sg13_lv_nmos w=0.5u  l=2u           $ icga/4, keeps the follower on
 
 * ----------------------------------------------------------------------------
 * Proportional path
@@ -115,8 +115,8 @@ xngb   vng  icga vss  vss  sg13_lv_nmos w=2u    l=2u           $ icga, keeps the
 * rr above rs sources into nx, rs above rr sinks from it, so an overshoot
 * cuts the source whole. Degeneration spreads the pair over about 0.3 V of
 * rs - rr.
-xtpa   psa  vtn  vss  vss  sg13_lv_nmos w=2.7u  l=2u           $ itune/12 a side
-xtpb   psb  vtn  vss  vss  sg13_lv_nmos w=2.7u  l=2u
+xtpa   psa  vtn  vss  vss  sg13_lv_nmos w=5.4u  l=4u           $ itune/12 a side
+xtpb   psb  vtn  vss  vss  sg13_lv_nmos w=5.4u  l=4u
 xpa    pa   rs   psa  vss  sg13_lv_nmos w=8u    l=1u
 xpb    pb   rr   psb  vss  sg13_lv_nmos w=8u    l=1u
 xrp    psa  psb  vss  rhigh w=0.5u l=49u                        $ 133 kohm
@@ -128,31 +128,11 @@ xpbd   pb   pb   vdd  vdd  sg13_lv_pmos w=2u    l=1u
 xpbm   nx   pb   vdd  vdd  sg13_lv_pmos w=2u    l=1u
 
 * ----------------------------------------------------------------------------
-* Integral path
+* Power-down
 * ----------------------------------------------------------------------------
-* The pair's sources sit near 0.35 V, so the output is folded through
-* mirrors and vi can swing down to the conduction of xsub.
-xti    qs   vtn  vss  vss  sg13_lv_nmos w=1u    l=4u           $ itune/64
-xia    qa   rs   qs   vss  sg13_lv_nmos w=1u    l=4u
-xib    qb   rr   qs   vss  sg13_lv_nmos w=1u    l=4u
-xqa    qa   qa   vdd  vdd  sg13_lv_pmos w=1u    l=4u
-xqb    qb   qb   vdd  vdd  sg13_lv_pmos w=1u    l=4u
-xqa1   vi   qa   vdd  vdd  sg13_lv_pmos w=1u    l=4u
-xqb1   qn   qb   vdd  vdd  sg13_lv_pmos w=1u    l=4u
-xqn    qn   qn   vss  vss  sg13_lv_nmos w=1u    l=4u
-xqn1   vi   qn   vss  vss  sg13_lv_nmos w=1u    l=4u
-xint   vi   vss  cap_cmim w=36.5u l=36.5u                       $ 2 pF, zero well below crossover
-xsub   nx   vi   su   vss  sg13_lv_nmos w=2u    l=1u
-xrsu   su   vss  vss  rhigh w=0.5u l=37u                        $ 100 kohm, fixes the integral gain
-
-* ----------------------------------------------------------------------------
-* Reset
-* ----------------------------------------------------------------------------
-* vi is held just under the conduction of xsub, not at vss, so after enable
-* it needs no long slew before the integral path acts.
-xzp    vz   mx   vdd  vdd  sg13_lv_pmos w=0.5u  l=2u           $ itune/128
-xz     vz   vz   vss  vss  sg13_lv_nmos w=4u    l=1u
+* The loop is proportional only. An integral path wound up while the master
+* overshot at start and then held the negative-g tail off, so the master died.
 xeni   enb  en   vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
 xenn   enb  en   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xrst   vi   enb  vz   vss  sg13_lv_nmos w=0.3u  l=0.13u
+xpdn   vng  enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
 .ends amp_loop

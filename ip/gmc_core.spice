@@ -94,8 +94,8 @@ xsqa  vdd vss outp outn outn outp itune cfs1  fixa  gm_half n=1 wt=0.6u tl=5.2u 
 xsqb  vdd vss outp outn outn outp vtb   cfs1b fixb gm_half n=1 wt=1.2u tl=4.5u wl=4u   ll=7.5u
 
 * idle copies of the master's extra devices
-xsna  vdd vss outp outn outp outn vss   vdd   vdd   gm_half n=5 rl=15u
-xsnb  vdd vss outp outn outp outn vss   vdd   vdd   gm_half n=5 rl=15u
+xsna  vdd vss outp outn outp outn vss   vdd   vdd   gm_half n=5 rl=15u wt=8u tl=2u
+xsnb  vdd vss outp outn outp outn vss   vdd   vdd   gm_half n=5 rl=15u wt=8u tl=2u
 xsk   outp vss  sk  vss sg13_lv_nmos w=1u   l=0.13u
 xskd  sk   vdd  vss vss sg13_lv_nmos w=0.3u l=0.13u                      $ holds sk as xmkd holds mk
 xskc  sk   vss  cap_cmim w=2.6u l=2.6u
@@ -128,13 +128,16 @@ xmqa  vdd vss m1p  m1n  m1n  m1p  vss   vdd   vdd   gm_half n=1 wt=0.6u tl=5.2u 
 xmqb  vdd vss m1p  m1n  m1n  m1p  vss   vdd   vdd   gm_half n=1 wt=1.2u tl=4.5u wl=4u   ll=7.5u
 
 * negative-g pair, tail set by the amplitude loop
-xmna  vdd vss m1p  m1n  m1p  m1n  vng   vngp  vngp  gm_half n=5 rl=15u
-xmnb  vdd vss m1p  m1n  m1p  m1n  vngb  vngpb vngpb gm_half n=5 rl=15u
+* Its tails are the short 8u/2u of the first cut, so vng carries 3 pF, not
+* 12 pF, and the envelope loop stays fast. The pair sits on one integrator,
+* so the long tails' reason does not apply.
+xmna  vdd vss m1p  m1n  m1p  m1n  vng   vngp  vngp  gm_half n=5 rl=15u wt=8u tl=2u
+xmnb  vdd vss m1p  m1n  m1p  m1n  vngb  vngpb vngpb gm_half n=5 rl=15u wt=8u tl=2u
 
 * negative-g loads
 * The pair gets its own loads, mirrored from its tail current, so the amplitude
 * loop moves no common-mode current through the CMFB of m1.
-xngm   vngp  vng  vss  vss sg13_lv_nmos w=80u    l=4u ng=5               $ copy of one negative-g tail
+xngm   vngp  vng  vss  vss sg13_lv_nmos w=40u    l=2u ng=5               $ copy of one negative-g tail
 xngp   vngp  vngp vdd  vdd sg13_lv_pmos w=160u   l=4u ng=10              $ five load units
 xsngp  vngpb rngb vngp vdd sg13_lv_pmos w=2u l=0.13u
 xsngn  vngpb rng  vngp vss sg13_lv_nmos w=1u l=0.13u

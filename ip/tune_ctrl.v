@@ -197,9 +197,6 @@ module tune_ctrl(en, rng, ref_clk, mclk, flo, fhi, pfdrst, pre, kick, lock);
   wire _171_;
   wire _172_;
   wire _173_;
-  wire _174_;
-  wire _175_;
-  wire _176_;
   wire armed;
   wire [5:0] count;
   wire done;
@@ -222,1557 +219,1536 @@ module tune_ctrl(en, rng, ref_clk, mclk, flo, fhi, pfdrst, pre, kick, lock);
   wire [1:0] rst_sync;
   wire [9:0] sample;
   wire [7:0] window;
-  sg13g2_inv_1 _177_ (
+  sg13g2_inv_1 _174_ (
     .A(done),
     .Y(pfdrst)
   );
-  sg13g2_inv_1 _178_ (
-    .A(mbin[1]),
-    .Y(_000_[0])
-  );
-  sg13g2_inv_1 _179_ (
+  sg13g2_inv_1 _175_ (
     .A(mbin[0]),
     .Y(mbin_next[0])
   );
-  sg13g2_inv_1 _180_ (
-    .A(mbin[3]),
+  sg13g2_inv_1 _176_ (
+    .A(mbin[1]),
+    .Y(_000_[0])
+  );
+  sg13g2_inv_1 _177_ (
+    .A(rng_sync[1]),
     .Y(_037_)
   );
-  sg13g2_inv_1 _181_ (
-    .A(mbin[7]),
+  sg13g2_inv_1 _178_ (
+    .A(count[4]),
     .Y(_038_)
   );
-  sg13g2_inv_1 _182_ (
-    .A(armed),
+  sg13g2_inv_1 _179_ (
+    .A(mbin[3]),
     .Y(_039_)
   );
-  sg13g2_and3_1 _183_ (
+  sg13g2_inv_1 _180_ (
+    .A(mbin[7]),
+    .Y(_040_)
+  );
+  sg13g2_inv_1 _181_ (
+    .A(armed),
+    .Y(_041_)
+  );
+  sg13g2_and3_1 _182_ (
     .A(window[1]),
     .B(window[0]),
     .C(window[2]),
-    .X(_040_)
-  );
-  sg13g2_and2_1 _184_ (
-    .A(window[3]),
-    .B(_040_),
-    .X(_041_)
-  );
-  sg13g2_and2_1 _185_ (
-    .A(window[4]),
-    .B(_041_),
     .X(_042_)
   );
-  sg13g2_and2_1 _186_ (
-    .A(window[5]),
+  sg13g2_and2_1 _183_ (
+    .A(window[3]),
     .B(_042_),
     .X(_043_)
   );
-  sg13g2_xor2_1 _187_ (
-    .A(rng_sync[1]),
-    .B(rng_sync[0]),
+  sg13g2_and2_1 _184_ (
+    .A(window[4]),
+    .B(_043_),
     .X(_044_)
   );
-  sg13g2_nand2b_1 _188_ (
-    .A_N(_044_),
+  sg13g2_and2_1 _185_ (
+    .A(window[5]),
+    .B(_044_),
+    .X(_045_)
+  );
+  sg13g2_xor2_1 _186_ (
+    .A(rng_sync[1]),
+    .B(rng_sync[0]),
+    .X(_046_)
+  );
+  sg13g2_nand2b_1 _187_ (
+    .A_N(_046_),
     .B(done),
-    .Y(_045_)
-  );
-  sg13g2_a21oi_1 _189_ (
-    .A1(window[6]),
-    .A2(_043_),
-    .B1(_045_),
-    .Y(_046_)
-  );
-  sg13g2_o21ai_1 _190_ (
-    .A1(window[6]),
-    .A2(_043_),
-    .B1(_046_),
     .Y(_047_)
   );
-  sg13g2_inv_1 _191_ (
-    .A(_047_),
-    .Y(_014_)
-  );
-  sg13g2_nor2_1 _192_ (
-    .A(window[5]),
-    .B(_042_),
+  sg13g2_a21oi_1 _188_ (
+    .A1(window[6]),
+    .A2(_045_),
+    .B1(_047_),
     .Y(_048_)
   );
-  sg13g2_nor3_1 _193_ (
-    .A(_043_),
-    .B(_045_),
-    .C(_048_),
-    .Y(_013_)
-  );
-  sg13g2_nor2_1 _194_ (
-    .A(window[4]),
-    .B(_041_),
+  sg13g2_o21ai_1 _189_ (
+    .A1(window[6]),
+    .A2(_045_),
+    .B1(_048_),
     .Y(_049_)
   );
-  sg13g2_nor3_1 _195_ (
-    .A(_042_),
-    .B(_045_),
-    .C(_049_),
-    .Y(_012_)
+  sg13g2_inv_1 _190_ (
+    .A(_049_),
+    .Y(_014_)
   );
-  sg13g2_nor2_1 _196_ (
-    .A(window[3]),
-    .B(_040_),
+  sg13g2_nor2_1 _191_ (
+    .A(window[5]),
+    .B(_044_),
     .Y(_050_)
   );
-  sg13g2_nor3_1 _197_ (
-    .A(_041_),
-    .B(_045_),
+  sg13g2_nor3_1 _192_ (
+    .A(_045_),
+    .B(_047_),
     .C(_050_),
+    .Y(_013_)
+  );
+  sg13g2_nor2_1 _193_ (
+    .A(window[4]),
+    .B(_043_),
+    .Y(_051_)
+  );
+  sg13g2_nor3_1 _194_ (
+    .A(_044_),
+    .B(_047_),
+    .C(_051_),
+    .Y(_012_)
+  );
+  sg13g2_nor2_1 _195_ (
+    .A(window[3]),
+    .B(_042_),
+    .Y(_052_)
+  );
+  sg13g2_nor3_1 _196_ (
+    .A(_043_),
+    .B(_047_),
+    .C(_052_),
     .Y(_011_)
   );
-  sg13g2_a21oi_1 _198_ (
+  sg13g2_a21oi_1 _197_ (
     .A1(window[1]),
     .A2(window[0]),
     .B1(window[2]),
-    .Y(_051_)
+    .Y(_053_)
   );
-  sg13g2_nor3_1 _199_ (
-    .A(_040_),
-    .B(_045_),
-    .C(_051_),
+  sg13g2_nor3_1 _198_ (
+    .A(_042_),
+    .B(_047_),
+    .C(_053_),
     .Y(_010_)
   );
-  sg13g2_xnor2_1 _200_ (
+  sg13g2_xnor2_1 _199_ (
     .A(window[1]),
     .B(window[0]),
-    .Y(_052_)
+    .Y(_054_)
   );
-  sg13g2_nor2_1 _201_ (
-    .A(_045_),
-    .B(_052_),
+  sg13g2_nor2_1 _200_ (
+    .A(_047_),
+    .B(_054_),
     .Y(_009_)
   );
-  sg13g2_nor2_1 _202_ (
+  sg13g2_nor2_1 _201_ (
     .A(window[0]),
-    .B(_045_),
+    .B(_047_),
     .Y(_008_)
   );
-  sg13g2_nor2b_1 _203_ (
-    .A(_044_),
+  sg13g2_nor2b_1 _202_ (
+    .A(_046_),
     .B_N(mcount[3]),
     .Y(_003_)
   );
-  sg13g2_nand3_1 _204_ (
-    .A(mbin[1]),
-    .B(mbin[0]),
+  sg13g2_nand3_1 _203_ (
+    .A(mbin[0]),
+    .B(mbin[1]),
     .C(mbin[2]),
-    .Y(_053_)
+    .Y(_055_)
   );
-  sg13g2_nor2_1 _205_ (
-    .A(_037_),
-    .B(_053_),
-    .Y(_054_)
-  );
-  sg13g2_and3_1 _206_ (
-    .A(mbin[4]),
-    .B(mbin[5]),
-    .C(_054_),
-    .X(_055_)
-  );
-  sg13g2_nand2_1 _207_ (
-    .A(mbin[6]),
+  sg13g2_nor2_1 _204_ (
+    .A(_039_),
     .B(_055_),
     .Y(_056_)
   );
-  sg13g2_nor2_1 _208_ (
+  sg13g2_and3_1 _205_ (
+    .A(mbin[4]),
+    .B(mbin[5]),
+    .C(_056_),
+    .X(_057_)
+  );
+  sg13g2_nand2_1 _206_ (
     .A(mbin[6]),
-    .B(_055_),
-    .Y(_057_)
+    .B(_057_),
+    .Y(_058_)
   );
-  sg13g2_xor2_1 _209_ (
+  sg13g2_nor2_1 _207_ (
     .A(mbin[6]),
-    .B(_055_),
-    .X(mbin_next[6])
-  );
-  sg13g2_a21o_1 _210_ (
-    .A1(mbin[1]),
-    .A2(mbin[0]),
-    .B1(mbin[2]),
-    .X(_058_)
-  );
-  sg13g2_and2_1 _211_ (
-    .A(_053_),
-    .B(_058_),
-    .X(mbin_next[2])
-  );
-  sg13g2_nor2_1 _212_ (
-    .A(_038_),
-    .B(_056_),
+    .B(_057_),
     .Y(_059_)
   );
-  sg13g2_nand2_1 _213_ (
-    .A(mbin[8]),
-    .B(_059_),
+  sg13g2_xor2_1 _208_ (
+    .A(mbin[6]),
+    .B(_057_),
+    .X(mbin_next[6])
+  );
+  sg13g2_nor2_1 _209_ (
+    .A(_040_),
+    .B(_058_),
     .Y(_060_)
   );
-  sg13g2_nor2_1 _214_ (
+  sg13g2_nand2_1 _210_ (
     .A(mbin[8]),
-    .B(_059_),
+    .B(_060_),
     .Y(_061_)
   );
-  sg13g2_xor2_1 _215_ (
-    .A(mbin[8]),
-    .B(_059_),
-    .X(mbin_next[8])
+  sg13g2_xnor2_1 _211_ (
+    .A(mgray[9]),
+    .B(_061_),
+    .Y(mbin_next[9])
   );
-  sg13g2_nand2_1 _216_ (
-    .A(_038_),
-    .B(_056_),
+  sg13g2_nand2_1 _212_ (
+    .A(_040_),
+    .B(_058_),
     .Y(_062_)
   );
-  sg13g2_nor2b_1 _217_ (
-    .A(_059_),
+  sg13g2_nor2b_1 _213_ (
+    .A(_060_),
     .B_N(_062_),
     .Y(mbin_next[7])
   );
-  sg13g2_a21oi_1 _218_ (
-    .A1(mbin[4]),
-    .A2(_054_),
-    .B1(mbin[5]),
+  sg13g2_nor2_1 _214_ (
+    .A(mbin[8]),
+    .B(_060_),
     .Y(_063_)
   );
-  sg13g2_nor2_1 _219_ (
-    .A(_055_),
-    .B(_063_),
-    .Y(mbin_next[5])
-  );
-  sg13g2_xnor2_1 _220_ (
-    .A(mgray[9]),
+  sg13g2_xor2_1 _215_ (
+    .A(mbin[8]),
     .B(_060_),
-    .Y(mbin_next[9])
+    .X(mbin_next[8])
   );
-  sg13g2_xor2_1 _221_ (
+  sg13g2_xor2_1 _216_ (
     .A(mbin[8]),
     .B(_062_),
     .X(_000_[7])
   );
-  sg13g2_xnor2_1 _222_ (
+  sg13g2_xnor2_1 _217_ (
     .A(mbin[7]),
-    .B(_057_),
+    .B(_059_),
     .Y(_000_[6])
   );
-  sg13g2_xnor2_1 _223_ (
-    .A(mbin[6]),
-    .B(_063_),
-    .Y(_000_[5])
-  );
-  sg13g2_nor2_1 _224_ (
-    .A(mbin[4]),
-    .B(_054_),
+  sg13g2_a21oi_1 _218_ (
+    .A1(mbin[4]),
+    .A2(_056_),
+    .B1(mbin[5]),
     .Y(_064_)
   );
-  sg13g2_xor2_1 _225_ (
+  sg13g2_nor2_1 _219_ (
+    .A(_057_),
+    .B(_064_),
+    .Y(mbin_next[5])
+  );
+  sg13g2_xnor2_1 _220_ (
+    .A(mbin[6]),
+    .B(_064_),
+    .Y(_000_[5])
+  );
+  sg13g2_nor2_1 _221_ (
     .A(mbin[4]),
-    .B(_054_),
+    .B(_056_),
+    .Y(_065_)
+  );
+  sg13g2_xor2_1 _222_ (
+    .A(mbin[4]),
+    .B(_056_),
     .X(mbin_next[4])
   );
-  sg13g2_xnor2_1 _226_ (
+  sg13g2_xnor2_1 _223_ (
     .A(mbin[5]),
-    .B(_064_),
+    .B(_065_),
     .Y(_000_[4])
   );
-  sg13g2_and2_1 _227_ (
-    .A(_037_),
-    .B(_053_),
-    .X(_065_)
+  sg13g2_and2_1 _224_ (
+    .A(_039_),
+    .B(_055_),
+    .X(_066_)
   );
-  sg13g2_nor2_1 _228_ (
-    .A(_054_),
-    .B(_065_),
+  sg13g2_nor2_1 _225_ (
+    .A(_056_),
+    .B(_066_),
     .Y(mbin_next[3])
   );
-  sg13g2_xnor2_1 _229_ (
+  sg13g2_xnor2_1 _226_ (
     .A(mbin[4]),
-    .B(_065_),
+    .B(_066_),
     .Y(_000_[3])
   );
-  sg13g2_xnor2_1 _230_ (
-    .A(_037_),
-    .B(_058_),
+  sg13g2_a21o_1 _227_ (
+    .A1(mbin[0]),
+    .A2(mbin[1]),
+    .B1(mbin[2]),
+    .X(_067_)
+  );
+  sg13g2_and2_1 _228_ (
+    .A(_055_),
+    .B(_067_),
+    .X(mbin_next[2])
+  );
+  sg13g2_xnor2_1 _229_ (
+    .A(_039_),
+    .B(_067_),
     .Y(_000_[2])
   );
-  sg13g2_xor2_1 _231_ (
-    .A(mbin[1]),
-    .B(mbin[0]),
+  sg13g2_xor2_1 _230_ (
+    .A(mbin[0]),
+    .B(mbin[1]),
     .X(mbin_next[1])
   );
-  sg13g2_xor2_1 _232_ (
+  sg13g2_xor2_1 _231_ (
     .A(mbin_next[2]),
     .B(mbin_next[1]),
     .X(_000_[1])
   );
-  sg13g2_nor2b_1 _233_ (
-    .A(_044_),
+  sg13g2_nor2b_1 _232_ (
+    .A(_046_),
     .B_N(flag_sync[0]),
     .Y(_004_)
   );
-  sg13g2_nor2b_1 _234_ (
-    .A(_016_),
-    .B_N(count[0]),
-    .Y(_066_)
-  );
-  sg13g2_and2_1 _235_ (
-    .A(count[2]),
-    .B(_066_),
-    .X(_067_)
-  );
-  sg13g2_nand4_1 _236_ (
-    .A(count[3]),
-    .B(count[4]),
-    .C(count[5]),
-    .D(_067_),
+  sg13g2_nand2b_1 _233_ (
+    .A_N(_016_),
+    .B(count[0]),
     .Y(_068_)
   );
-  sg13g2_nor2_1 _237_ (
-    .A(done),
-    .B(flag_sync[1]),
+  sg13g2_nand4_1 _234_ (
+    .A(count[2]),
+    .B(count[3]),
+    .C(count[4]),
+    .D(count[5]),
     .Y(_069_)
   );
-  sg13g2_a21oi_1 _238_ (
-    .A1(_068_),
-    .A2(_069_),
-    .B1(_044_),
-    .Y(_002_)
-  );
-  sg13g2_nand3b_1 _239_ (
-    .A_N(count[2]),
-    .B(count[3]),
-    .C(rng_sync[1]),
+  sg13g2_nor2_1 _235_ (
+    .A(_068_),
+    .B(_069_),
     .Y(_070_)
   );
-  sg13g2_nand2b_1 _240_ (
-    .A_N(_016_),
-    .B(_070_),
+  sg13g2_nor3_1 _236_ (
+    .A(done),
+    .B(flag_sync[1]),
+    .C(_070_),
     .Y(_071_)
   );
-  sg13g2_nor2_1 _241_ (
-    .A(count[4]),
-    .B(count[5]),
+  sg13g2_nor2_1 _237_ (
+    .A(_046_),
+    .B(_071_),
+    .Y(_002_)
+  );
+  sg13g2_a22oi_1 _238_ (
+    .A1(_037_),
+    .A2(count[4]),
+    .B1(count[5]),
+    .B2(count[2]),
     .Y(_072_)
   );
-  sg13g2_nand2b_1 _242_ (
-    .A_N(rng_sync[1]),
-    .B(count[2]),
+  sg13g2_nor2_1 _239_ (
+    .A(count[2]),
+    .B(count[5]),
     .Y(_073_)
   );
-  sg13g2_o21ai_1 _243_ (
-    .A1(count[3]),
-    .A2(_073_),
-    .B1(_016_),
+  sg13g2_a21oi_1 _240_ (
+    .A1(rng_sync[1]),
+    .A2(_038_),
+    .B1(_073_),
     .Y(_074_)
   );
-  sg13g2_nand4_1 _244_ (
-    .A(count[0]),
-    .B(_071_),
+  sg13g2_or4_1 _241_ (
+    .A(count[3]),
+    .B(_068_),
     .C(_072_),
     .D(_074_),
-    .Y(_075_)
+    .X(_075_)
   );
-  sg13g2_a21oi_1 _245_ (
-    .A1(_039_),
+  sg13g2_a21oi_1 _242_ (
+    .A1(_041_),
     .A2(_075_),
-    .B1(_044_),
+    .B1(_046_),
     .Y(_001_)
   );
-  sg13g2_nor3_1 _246_ (
+  sg13g2_nor3_1 _243_ (
     .A(armed),
-    .B(_044_),
+    .B(_046_),
     .C(_075_),
     .Y(_005_)
   );
-  sg13g2_xnor2_1 _247_ (
+  sg13g2_xnor2_1 _244_ (
     .A(mgray[9]),
-    .B(_061_),
+    .B(_063_),
     .Y(_000_[8])
   );
-  sg13g2_nor3_1 _248_ (
+  sg13g2_nor3_1 _245_ (
     .A(rail_seen),
     .B(flo_sync[1]),
     .C(fhi_sync[1]),
     .Y(_076_)
   );
-  sg13g2_nand3_1 _249_ (
-    .A(window[6]),
-    .B(window[7]),
-    .C(_043_),
+  sg13g2_inv_1 _246_ (
+    .A(_076_),
     .Y(_077_)
   );
-  sg13g2_nor2b_1 _250_ (
-    .A(_045_),
-    .B_N(_077_),
+  sg13g2_nand3_1 _247_ (
+    .A(window[6]),
+    .B(window[7]),
+    .C(_045_),
     .Y(_078_)
   );
-  sg13g2_nor2b_1 _251_ (
-    .A(_076_),
+  sg13g2_nor2b_1 _248_ (
+    .A(_047_),
     .B_N(_078_),
-    .Y(_007_)
-  );
-  sg13g2_nand3_1 _252_ (
-    .A(mcount[1]),
-    .B(mcount[0]),
-    .C(mcount[2]),
     .Y(_079_)
   );
-  sg13g2_nand2b_1 _253_ (
-    .A_N(mcount[3]),
+  sg13g2_and2_1 _249_ (
+    .A(_077_),
     .B(_079_),
-    .Y(_006_)
+    .X(_007_)
   );
-  sg13g2_a21oi_1 _254_ (
-    .A1(window[6]),
-    .A2(_043_),
-    .B1(window[7]),
+  sg13g2_nand3_1 _250_ (
+    .A(mcount[0]),
+    .B(mcount[1]),
+    .C(mcount[2]),
     .Y(_080_)
   );
-  sg13g2_nor2b_1 _255_ (
-    .A(_080_),
-    .B_N(_078_),
-    .Y(_015_)
+  sg13g2_nand2b_1 _251_ (
+    .A_N(mcount[3]),
+    .B(_080_),
+    .Y(_006_)
   );
-  sg13g2_nor2b_1 _256_ (
-    .A(mcount[3]),
-    .B_N(mcount[0]),
+  sg13g2_a21oi_1 _252_ (
+    .A1(window[6]),
+    .A2(_045_),
+    .B1(window[7]),
     .Y(_081_)
   );
-  sg13g2_a21oi_1 _257_ (
-    .A1(mcount[1]),
-    .A2(_081_),
-    .B1(mcount[2]),
+  sg13g2_nor2b_1 _253_ (
+    .A(_081_),
+    .B_N(_079_),
+    .Y(_015_)
+  );
+  sg13g2_nand2b_1 _254_ (
+    .A_N(mcount[3]),
+    .B(mcount[0]),
     .Y(_082_)
   );
-  sg13g2_nor2_1 _258_ (
-    .A(mcount[3]),
-    .B(_079_),
+  sg13g2_nand3b_1 _255_ (
+    .A_N(mcount[3]),
+    .B(mcount[0]),
+    .C(mcount[1]),
     .Y(_083_)
   );
-  sg13g2_nor2_1 _259_ (
-    .A(_082_),
+  sg13g2_xnor2_1 _256_ (
+    .A(mcount[2]),
     .B(_083_),
     .Y(_017_)
   );
-  sg13g2_and3_1 _260_ (
+  sg13g2_nor2b_1 _257_ (
+    .A(done),
+    .B_N(count[0]),
+    .Y(_084_)
+  );
+  sg13g2_nor2_1 _258_ (
+    .A(done),
+    .B(_068_),
+    .Y(_085_)
+  );
+  sg13g2_and2_1 _259_ (
+    .A(count[2]),
+    .B(_085_),
+    .X(_086_)
+  );
+  sg13g2_and2_1 _260_ (
     .A(count[3]),
-    .B(_045_),
-    .C(_067_),
-    .X(_084_)
+    .B(_086_),
+    .X(_087_)
   );
   sg13g2_nor2_1 _261_ (
     .A(count[4]),
-    .B(_084_),
-    .Y(_085_)
+    .B(_087_),
+    .Y(_088_)
   );
-  sg13g2_and4_1 _262_ (
-    .A(pfdrst),
-    .B(count[3]),
-    .C(count[4]),
-    .D(_067_),
-    .X(_086_)
+  sg13g2_and2_1 _262_ (
+    .A(count[4]),
+    .B(_087_),
+    .X(_089_)
   );
   sg13g2_nor3_1 _263_ (
-    .A(_044_),
-    .B(_085_),
-    .C(_086_),
+    .A(_046_),
+    .B(_088_),
+    .C(_089_),
     .Y(_018_)
   );
   sg13g2_mux2_1 _264_ (
     .A0(gray_sync[9]),
     .A1(previous[9]),
-    .S(_078_),
+    .S(_079_),
     .X(_019_)
   );
-  sg13g2_nor2b_1 _265_ (
-    .A(done),
-    .B_N(count[0]),
-    .Y(_087_)
-  );
-  sg13g2_and2_1 _266_ (
-    .A(pfdrst),
-    .B(_067_),
-    .X(_088_)
-  );
-  sg13g2_nor2_1 _267_ (
+  sg13g2_nor2_1 _265_ (
     .A(count[3]),
-    .B(_088_),
-    .Y(_089_)
-  );
-  sg13g2_nor3_1 _268_ (
-    .A(_044_),
-    .B(_084_),
-    .C(_089_),
-    .Y(_020_)
-  );
-  sg13g2_a21oi_1 _269_ (
-    .A1(pfdrst),
-    .A2(_066_),
-    .B1(count[2]),
+    .B(_086_),
     .Y(_090_)
   );
-  sg13g2_nor3_1 _270_ (
-    .A(_044_),
-    .B(_088_),
-    .C(_090_),
-    .Y(_021_)
-  );
-  sg13g2_xnor2_1 _271_ (
-    .A(_016_),
+  sg13g2_nor3_1 _266_ (
+    .A(_046_),
     .B(_087_),
+    .C(_090_),
+    .Y(_020_)
+  );
+  sg13g2_nor2_1 _267_ (
+    .A(count[2]),
+    .B(_085_),
     .Y(_091_)
   );
-  sg13g2_nor2_1 _272_ (
-    .A(_044_),
-    .B(_091_),
-    .Y(_022_)
+  sg13g2_nor3_1 _268_ (
+    .A(_046_),
+    .B(_086_),
+    .C(_091_),
+    .Y(_021_)
   );
-  sg13g2_nor2_1 _273_ (
-    .A(pfdrst),
-    .B(count[0]),
+  sg13g2_xnor2_1 _269_ (
+    .A(_016_),
+    .B(_084_),
     .Y(_092_)
   );
-  sg13g2_nor3_1 _274_ (
-    .A(_044_),
-    .B(_087_),
-    .C(_092_),
-    .Y(_023_)
+  sg13g2_nor2_1 _270_ (
+    .A(_046_),
+    .B(_092_),
+    .Y(_022_)
   );
-  sg13g2_xnor2_1 _275_ (
-    .A(count[5]),
-    .B(_086_),
+  sg13g2_nor2_1 _271_ (
+    .A(pfdrst),
+    .B(count[0]),
     .Y(_093_)
   );
-  sg13g2_nor2_1 _276_ (
-    .A(_044_),
-    .B(_093_),
-    .Y(_024_)
+  sg13g2_nor3_1 _272_ (
+    .A(_046_),
+    .B(_084_),
+    .C(_093_),
+    .Y(_023_)
   );
-  sg13g2_nand2_1 _277_ (
-    .A(lock),
-    .B(_078_),
+  sg13g2_xnor2_1 _273_ (
+    .A(count[5]),
+    .B(_089_),
     .Y(_094_)
   );
-  sg13g2_xnor2_1 _278_ (
-    .A(gray_sync[8]),
-    .B(gray_sync[9]),
+  sg13g2_nor2_1 _274_ (
+    .A(_046_),
+    .B(_094_),
+    .Y(_024_)
+  );
+  sg13g2_nand2_1 _275_ (
+    .A(lock),
+    .B(_079_),
     .Y(_095_)
   );
-  sg13g2_nor2_1 _279_ (
-    .A(previous[8]),
-    .B(_095_),
-    .Y(_096_)
+  sg13g2_xor2_1 _276_ (
+    .A(gray_sync[8]),
+    .B(gray_sync[9]),
+    .X(_096_)
   );
-  sg13g2_xnor2_1 _280_ (
-    .A(previous[8]),
-    .B(_095_),
+  sg13g2_xnor2_1 _277_ (
+    .A(gray_sync[8]),
+    .B(gray_sync[9]),
     .Y(_097_)
   );
-  sg13g2_xnor2_1 _281_ (
-    .A(gray_sync[7]),
-    .B(_095_),
+  sg13g2_xnor2_1 _278_ (
+    .A(previous[8]),
+    .B(_096_),
     .Y(_098_)
   );
-  sg13g2_nor2b_1 _282_ (
-    .A(previous[7]),
-    .B_N(_098_),
+  sg13g2_xnor2_1 _279_ (
+    .A(gray_sync[7]),
+    .B(_096_),
     .Y(_099_)
   );
-  sg13g2_nand2b_1 _283_ (
-    .A_N(previous[7]),
-    .B(_098_),
+  sg13g2_nor2_1 _280_ (
+    .A(previous[7]),
+    .B(_099_),
     .Y(_100_)
   );
-  sg13g2_nor2b_1 _284_ (
-    .A(_098_),
-    .B_N(previous[7]),
+  sg13g2_nand2_1 _281_ (
+    .A(previous[7]),
+    .B(_099_),
     .Y(_101_)
   );
-  sg13g2_nand2b_1 _285_ (
-    .A_N(_098_),
-    .B(previous[7]),
+  sg13g2_xnor2_1 _282_ (
+    .A(gray_sync[6]),
+    .B(_099_),
     .Y(_102_)
   );
-  sg13g2_xnor2_1 _286_ (
-    .A(gray_sync[6]),
-    .B(_098_),
+  sg13g2_nand2b_1 _283_ (
+    .A_N(previous[6]),
+    .B(_102_),
     .Y(_103_)
   );
-  sg13g2_nor2_1 _287_ (
+  sg13g2_xnor2_1 _284_ (
     .A(previous[6]),
-    .B(_103_),
+    .B(_102_),
     .Y(_104_)
   );
-  sg13g2_or2_1 _288_ (
-    .A(previous[6]),
-    .B(_103_),
-    .X(_105_)
+  sg13g2_xnor2_1 _285_ (
+    .A(gray_sync[5]),
+    .B(_102_),
+    .Y(_105_)
   );
-  sg13g2_xor2_1 _289_ (
-    .A(previous[6]),
-    .B(_103_),
+  sg13g2_xor2_1 _286_ (
+    .A(gray_sync[5]),
+    .B(_102_),
     .X(_106_)
   );
-  sg13g2_xor2_1 _290_ (
-    .A(gray_sync[5]),
-    .B(_103_),
-    .X(_107_)
-  );
-  sg13g2_nor2_1 _291_ (
+  sg13g2_nor2_1 _287_ (
     .A(previous[5]),
-    .B(_107_),
+    .B(_105_),
+    .Y(_107_)
+  );
+  sg13g2_xnor2_1 _288_ (
+    .A(gray_sync[4]),
+    .B(_105_),
     .Y(_108_)
   );
-  sg13g2_nand2_1 _292_ (
-    .A(previous[5]),
-    .B(_107_),
+  sg13g2_nand2b_1 _289_ (
+    .A_N(previous[4]),
+    .B(_108_),
     .Y(_109_)
   );
-  sg13g2_xnor2_1 _293_ (
+  sg13g2_xnor2_1 _290_ (
     .A(gray_sync[4]),
-    .B(_107_),
+    .B(gray_sync[3]),
     .Y(_110_)
   );
-  sg13g2_nand2b_1 _294_ (
-    .A_N(previous[4]),
+  sg13g2_xnor2_1 _291_ (
+    .A(_105_),
     .B(_110_),
     .Y(_111_)
   );
-  sg13g2_xnor2_1 _295_ (
-    .A(gray_sync[3]),
-    .B(_110_),
+  sg13g2_nor2_1 _292_ (
+    .A(previous[3]),
+    .B(_111_),
     .Y(_112_)
   );
-  sg13g2_nor2_1 _296_ (
-    .A(previous[3]),
-    .B(_112_),
+  sg13g2_xnor2_1 _293_ (
+    .A(gray_sync[2]),
+    .B(_111_),
     .Y(_113_)
   );
-  sg13g2_xnor2_1 _297_ (
-    .A(gray_sync[2]),
-    .B(_112_),
+  sg13g2_nand2b_1 _294_ (
+    .A_N(previous[2]),
+    .B(_113_),
     .Y(_114_)
   );
-  sg13g2_nand2b_1 _298_ (
-    .A_N(previous[2]),
-    .B(_114_),
+  sg13g2_xnor2_1 _295_ (
+    .A(gray_sync[2]),
+    .B(gray_sync[1]),
     .Y(_115_)
   );
-  sg13g2_xor2_1 _299_ (
-    .A(gray_sync[1]),
-    .B(_114_),
+  sg13g2_xor2_1 _296_ (
+    .A(_110_),
+    .B(_115_),
     .X(_116_)
   );
-  sg13g2_nor2b_1 _300_ (
-    .A(previous[1]),
-    .B_N(_116_),
+  sg13g2_xnor2_1 _297_ (
+    .A(_106_),
+    .B(_116_),
     .Y(_117_)
   );
-  sg13g2_xnor2_1 _301_ (
-    .A(gray_sync[0]),
-    .B(_116_),
+  sg13g2_nor2_1 _298_ (
+    .A(previous[1]),
+    .B(_117_),
     .Y(_118_)
   );
-  sg13g2_xor2_1 _302_ (
-    .A(previous[1]),
-    .B(_116_),
+  sg13g2_xor2_1 _299_ (
+    .A(gray_sync[0]),
+    .B(_115_),
     .X(_119_)
   );
-  sg13g2_a21oi_1 _303_ (
-    .A1(previous[0]),
-    .A2(_118_),
-    .B1(_119_),
+  sg13g2_xnor2_1 _300_ (
+    .A(_111_),
+    .B(_119_),
     .Y(_120_)
   );
-  sg13g2_xnor2_1 _304_ (
-    .A(previous[2]),
-    .B(_114_),
+  sg13g2_xnor2_1 _301_ (
+    .A(previous[1]),
+    .B(_117_),
     .Y(_121_)
   );
-  sg13g2_o21ai_1 _305_ (
-    .A1(_117_),
+  sg13g2_a21oi_1 _302_ (
+    .A1(previous[0]),
     .A2(_120_),
     .B1(_121_),
     .Y(_122_)
   );
-  sg13g2_xnor2_1 _306_ (
-    .A(previous[3]),
-    .B(_112_),
+  sg13g2_xnor2_1 _303_ (
+    .A(previous[2]),
+    .B(_113_),
     .Y(_123_)
   );
-  sg13g2_a21oi_1 _307_ (
-    .A1(_115_),
+  sg13g2_o21ai_1 _304_ (
+    .A1(_118_),
     .A2(_122_),
     .B1(_123_),
     .Y(_124_)
   );
-  sg13g2_xnor2_1 _308_ (
-    .A(previous[4]),
-    .B(_110_),
+  sg13g2_xnor2_1 _305_ (
+    .A(previous[3]),
+    .B(_111_),
     .Y(_125_)
   );
-  sg13g2_o21ai_1 _309_ (
-    .A1(_113_),
+  sg13g2_a21oi_1 _306_ (
+    .A1(_114_),
     .A2(_124_),
     .B1(_125_),
     .Y(_126_)
   );
-  sg13g2_nand2_1 _310_ (
-    .A(_111_),
-    .B(_126_),
+  sg13g2_xnor2_1 _307_ (
+    .A(previous[4]),
+    .B(_108_),
     .Y(_127_)
   );
-  sg13g2_nand3b_1 _311_ (
-    .A_N(_108_),
-    .B(_111_),
-    .C(_126_),
+  sg13g2_o21ai_1 _308_ (
+    .A1(_112_),
+    .A2(_126_),
+    .B1(_127_),
     .Y(_128_)
   );
-  sg13g2_and3_1 _312_ (
-    .A(_106_),
-    .B(_109_),
-    .C(_128_),
-    .X(_129_)
+  sg13g2_nand2_1 _309_ (
+    .A(_109_),
+    .B(_128_),
+    .Y(_129_)
   );
-  sg13g2_nand3_1 _313_ (
-    .A(_106_),
-    .B(_109_),
-    .C(_128_),
+  sg13g2_a22oi_1 _310_ (
+    .A1(previous[5]),
+    .A2(_105_),
+    .B1(_109_),
+    .B2(_128_),
     .Y(_130_)
   );
-  sg13g2_o21ai_1 _314_ (
-    .A1(_104_),
-    .A2(_129_),
-    .B1(_102_),
+  sg13g2_o21ai_1 _311_ (
+    .A1(_107_),
+    .A2(_130_),
+    .B1(_104_),
     .Y(_131_)
   );
-  sg13g2_nor3_1 _315_ (
-    .A(_099_),
-    .B(_104_),
-    .C(_129_),
+  sg13g2_nand3b_1 _312_ (
+    .A_N(_100_),
+    .B(_103_),
+    .C(_131_),
     .Y(_132_)
   );
-  sg13g2_nor3_1 _316_ (
-    .A(_097_),
+  sg13g2_nand3_1 _313_ (
+    .A(_098_),
     .B(_101_),
     .C(_132_),
     .Y(_133_)
   );
-  sg13g2_nor2_1 _317_ (
-    .A(_096_),
-    .B(_133_),
+  sg13g2_o21ai_1 _314_ (
+    .A1(previous[8]),
+    .A2(_097_),
+    .B1(_133_),
     .Y(_134_)
   );
-  sg13g2_xnor2_1 _318_ (
+  sg13g2_xor2_1 _315_ (
     .A(gray_sync[9]),
     .B(previous[9]),
-    .Y(_135_)
+    .X(_135_)
   );
-  sg13g2_xnor2_1 _319_ (
-    .A(_134_),
-    .B(_135_),
-    .Y(_136_)
-  );
-  sg13g2_and3_1 _320_ (
-    .A(_097_),
-    .B(_100_),
-    .C(_131_),
-    .X(_137_)
-  );
-  sg13g2_o21ai_1 _321_ (
+  sg13g2_a21o_1 _316_ (
     .A1(_101_),
     .A2(_132_),
-    .B1(_097_),
-    .Y(_138_)
+    .B1(_098_),
+    .X(_136_)
   );
-  sg13g2_nor2_1 _322_ (
-    .A(_099_),
+  sg13g2_nand2b_1 _317_ (
+    .A_N(_100_),
     .B(_101_),
+    .Y(_137_)
+  );
+  sg13g2_and3_1 _318_ (
+    .A(_103_),
+    .B(_131_),
+    .C(_137_),
+    .X(_138_)
+  );
+  sg13g2_a21oi_1 _319_ (
+    .A1(_103_),
+    .A2(_131_),
+    .B1(_137_),
     .Y(_139_)
   );
-  sg13g2_nand2_1 _323_ (
-    .A(_100_),
-    .B(_102_),
+  sg13g2_nor2_1 _320_ (
+    .A(_138_),
+    .B(_139_),
     .Y(_140_)
   );
-  sg13g2_a21oi_1 _324_ (
-    .A1(_105_),
-    .A2(_130_),
-    .B1(_139_),
-    .Y(_141_)
-  );
-  sg13g2_nor3_1 _325_ (
+  sg13g2_or3_1 _321_ (
     .A(_104_),
-    .B(_129_),
-    .C(_140_),
+    .B(_107_),
+    .C(_130_),
+    .X(_141_)
+  );
+  sg13g2_xnor2_1 _322_ (
+    .A(previous[5]),
+    .B(_106_),
     .Y(_142_)
   );
-  sg13g2_nand3_1 _326_ (
-    .A(_105_),
-    .B(_130_),
-    .C(_140_),
-    .Y(_143_)
+  sg13g2_or2_1 _323_ (
+    .A(_129_),
+    .B(_142_),
+    .X(_143_)
   );
-  sg13g2_o21ai_1 _327_ (
-    .A1(_104_),
-    .A2(_129_),
-    .B1(_139_),
+  sg13g2_nand2_1 _324_ (
+    .A(_129_),
+    .B(_142_),
     .Y(_144_)
   );
-  sg13g2_a21oi_1 _328_ (
-    .A1(_109_),
-    .A2(_128_),
-    .B1(_106_),
-    .Y(_145_)
+  sg13g2_and2_1 _325_ (
+    .A(_143_),
+    .B(_144_),
+    .X(_145_)
   );
-  sg13g2_nor2_1 _329_ (
-    .A(_129_),
-    .B(_145_),
-    .Y(_146_)
+  sg13g2_or3_1 _326_ (
+    .A(_112_),
+    .B(_126_),
+    .C(_127_),
+    .X(_146_)
   );
-  sg13g2_nor2b_1 _330_ (
-    .A(_108_),
-    .B_N(_109_),
-    .Y(_147_)
+  sg13g2_and2_1 _327_ (
+    .A(_128_),
+    .B(_146_),
+    .X(_147_)
   );
-  sg13g2_xnor2_1 _331_ (
-    .A(_127_),
-    .B(_147_),
-    .Y(_148_)
-  );
-  sg13g2_or3_1 _332_ (
-    .A(_113_),
+  sg13g2_nand3_1 _328_ (
+    .A(_114_),
     .B(_124_),
     .C(_125_),
-    .X(_149_)
+    .Y(_148_)
   );
-  sg13g2_and2_1 _333_ (
+  sg13g2_nor2b_1 _329_ (
     .A(_126_),
-    .B(_149_),
-    .X(_150_)
+    .B_N(_148_),
+    .Y(_149_)
   );
-  sg13g2_nand3_1 _334_ (
-    .A(_115_),
+  sg13g2_or3_1 _330_ (
+    .A(_118_),
     .B(_122_),
     .C(_123_),
-    .Y(_151_)
+    .X(_150_)
   );
-  sg13g2_nor2b_1 _335_ (
+  sg13g2_and2_1 _331_ (
     .A(_124_),
-    .B_N(_151_),
+    .B(_150_),
+    .X(_151_)
+  );
+  sg13g2_o21ai_1 _332_ (
+    .A1(previous[0]),
+    .A2(_120_),
+    .B1(_121_),
     .Y(_152_)
   );
-  sg13g2_or3_1 _336_ (
-    .A(_117_),
-    .B(_120_),
-    .C(_121_),
-    .X(_153_)
-  );
-  sg13g2_and2_1 _337_ (
+  sg13g2_nor2b_1 _333_ (
     .A(_122_),
-    .B(_153_),
+    .B_N(_152_),
+    .Y(_153_)
+  );
+  sg13g2_and4_1 _334_ (
+    .A(_147_),
+    .B(_149_),
+    .C(_151_),
+    .D(_153_),
     .X(_154_)
   );
-  sg13g2_xnor2_1 _338_ (
-    .A(previous[0]),
-    .B(_118_),
-    .Y(_155_)
+  sg13g2_and4_1 _335_ (
+    .A(_131_),
+    .B(_141_),
+    .C(_145_),
+    .D(_154_),
+    .X(_155_)
   );
-  sg13g2_nand3_1 _339_ (
+  sg13g2_nand3_1 _336_ (
     .A(previous[0]),
-    .B(_118_),
-    .C(_119_),
+    .B(_120_),
+    .C(_121_),
     .Y(_156_)
   );
-  sg13g2_nor2b_1 _340_ (
-    .A(_120_),
+  sg13g2_nor2b_1 _337_ (
+    .A(_122_),
     .B_N(_156_),
     .Y(_157_)
   );
-  sg13g2_nand3_1 _341_ (
-    .A(_154_),
-    .B(_155_),
-    .C(_157_),
+  sg13g2_a22oi_1 _338_ (
+    .A1(_133_),
+    .A2(_136_),
+    .B1(_140_),
+    .B2(_155_),
     .Y(_158_)
   );
-  sg13g2_nand2_1 _342_ (
-    .A(_150_),
-    .B(_152_),
-    .Y(_159_)
+  sg13g2_or4_1 _339_ (
+    .A(_147_),
+    .B(_149_),
+    .C(_151_),
+    .D(_157_),
+    .X(_159_)
   );
-  sg13g2_nor3_1 _343_ (
-    .A(_148_),
-    .B(_158_),
-    .C(_159_),
+  sg13g2_a221oi_1 _340_ (
+    .A1(_131_),
+    .A2(_141_),
+    .B1(_143_),
+    .B2(_144_),
+    .C1(_159_),
     .Y(_160_)
   );
-  sg13g2_nand4_1 _344_ (
-    .A(_143_),
-    .B(_144_),
-    .C(_146_),
-    .D(_160_),
+  sg13g2_o21ai_1 _341_ (
+    .A1(_138_),
+    .A2(_139_),
+    .B1(_160_),
     .Y(_161_)
   );
-  sg13g2_o21ai_1 _345_ (
-    .A1(_133_),
-    .A2(_137_),
-    .B1(_161_),
+  sg13g2_nand3_1 _342_ (
+    .A(_133_),
+    .B(_136_),
+    .C(_161_),
     .Y(_162_)
   );
-  sg13g2_nand4_1 _346_ (
-    .A(window[6]),
-    .B(window[7]),
-    .C(_043_),
-    .D(_076_),
+  sg13g2_xnor2_1 _343_ (
+    .A(_134_),
+    .B(_135_),
     .Y(_163_)
   );
-  sg13g2_nor2_1 _347_ (
-    .A(_045_),
-    .B(_163_),
+  sg13g2_nor3_1 _344_ (
+    .A(_047_),
+    .B(_077_),
+    .C(_078_),
     .Y(_164_)
   );
-  sg13g2_nor4_1 _348_ (
-    .A(_150_),
-    .B(_152_),
-    .C(_154_),
-    .D(_157_),
+  sg13g2_nand3b_1 _345_ (
+    .A_N(_158_),
+    .B(_162_),
+    .C(_164_),
     .Y(_165_)
   );
-  sg13g2_nand2_1 _349_ (
-    .A(_148_),
-    .B(_165_),
-    .Y(_166_)
-  );
-  sg13g2_or4_1 _350_ (
-    .A(_141_),
-    .B(_142_),
-    .C(_146_),
-    .D(_166_),
-    .X(_167_)
-  );
-  sg13g2_nand3b_1 _351_ (
-    .A_N(_133_),
-    .B(_138_),
-    .C(_167_),
-    .Y(_168_)
-  );
-  sg13g2_nand3_1 _352_ (
-    .A(_162_),
-    .B(_164_),
-    .C(_168_),
-    .Y(_169_)
-  );
-  sg13g2_o21ai_1 _353_ (
-    .A1(_136_),
-    .A2(_169_),
-    .B1(_094_),
+  sg13g2_o21ai_1 _346_ (
+    .A1(_163_),
+    .A2(_165_),
+    .B1(_095_),
     .Y(_025_)
   );
-  sg13g2_nand2_1 _354_ (
+  sg13g2_nand2_1 _347_ (
     .A(previous[8]),
-    .B(_078_),
-    .Y(_170_)
+    .B(_079_),
+    .Y(_166_)
   );
-  sg13g2_o21ai_1 _355_ (
-    .A1(_078_),
-    .A2(_095_),
-    .B1(_170_),
+  sg13g2_o21ai_1 _348_ (
+    .A1(_079_),
+    .A2(_097_),
+    .B1(_166_),
     .Y(_026_)
   );
-  sg13g2_mux2_1 _356_ (
-    .A0(_098_),
-    .A1(previous[7]),
-    .S(_078_),
-    .X(_027_)
+  sg13g2_nand2_1 _349_ (
+    .A(previous[7]),
+    .B(_079_),
+    .Y(_167_)
   );
-  sg13g2_nand2_1 _357_ (
-    .A(previous[6]),
-    .B(_078_),
-    .Y(_171_)
+  sg13g2_o21ai_1 _350_ (
+    .A1(_079_),
+    .A2(_099_),
+    .B1(_167_),
+    .Y(_027_)
   );
-  sg13g2_o21ai_1 _358_ (
-    .A1(_078_),
-    .A2(_103_),
-    .B1(_171_),
-    .Y(_028_)
+  sg13g2_mux2_1 _351_ (
+    .A0(_102_),
+    .A1(previous[6]),
+    .S(_079_),
+    .X(_028_)
   );
-  sg13g2_nand2_1 _359_ (
+  sg13g2_nand2_1 _352_ (
     .A(previous[5]),
-    .B(_078_),
-    .Y(_172_)
+    .B(_079_),
+    .Y(_168_)
   );
-  sg13g2_o21ai_1 _360_ (
-    .A1(_078_),
-    .A2(_107_),
-    .B1(_172_),
+  sg13g2_o21ai_1 _353_ (
+    .A1(_079_),
+    .A2(_105_),
+    .B1(_168_),
     .Y(_029_)
   );
-  sg13g2_mux2_1 _361_ (
-    .A0(_110_),
+  sg13g2_mux2_1 _354_ (
+    .A0(_108_),
     .A1(previous[4]),
-    .S(_078_),
+    .S(_079_),
     .X(_030_)
   );
-  sg13g2_nand2_1 _362_ (
+  sg13g2_nand2_1 _355_ (
     .A(previous[3]),
-    .B(_078_),
-    .Y(_173_)
+    .B(_079_),
+    .Y(_169_)
   );
-  sg13g2_o21ai_1 _363_ (
-    .A1(_078_),
-    .A2(_112_),
-    .B1(_173_),
+  sg13g2_o21ai_1 _356_ (
+    .A1(_079_),
+    .A2(_111_),
+    .B1(_169_),
     .Y(_031_)
   );
-  sg13g2_mux2_1 _364_ (
-    .A0(_114_),
+  sg13g2_mux2_1 _357_ (
+    .A0(_113_),
     .A1(previous[2]),
-    .S(_078_),
+    .S(_079_),
     .X(_032_)
   );
-  sg13g2_mux2_1 _365_ (
-    .A0(_116_),
-    .A1(previous[1]),
-    .S(_078_),
-    .X(_033_)
+  sg13g2_nand2_1 _358_ (
+    .A(previous[1]),
+    .B(_079_),
+    .Y(_170_)
   );
-  sg13g2_nand2_1 _366_ (
+  sg13g2_o21ai_1 _359_ (
+    .A1(_079_),
+    .A2(_117_),
+    .B1(_170_),
+    .Y(_033_)
+  );
+  sg13g2_nand2_1 _360_ (
     .A(previous[0]),
-    .B(_078_),
-    .Y(_174_)
+    .B(_079_),
+    .Y(_171_)
   );
-  sg13g2_o21ai_1 _367_ (
-    .A1(_078_),
-    .A2(_118_),
-    .B1(_174_),
+  sg13g2_o21ai_1 _361_ (
+    .A1(_079_),
+    .A2(_120_),
+    .B1(_171_),
     .Y(_034_)
   );
-  sg13g2_xor2_1 _368_ (
+  sg13g2_xnor2_1 _362_ (
     .A(mcount[1]),
-    .B(_081_),
-    .X(_035_)
+    .B(_082_),
+    .Y(_035_)
   );
-  sg13g2_xnor2_1 _369_ (
-    .A(mcount[0]),
-    .B(mcount[3]),
+  sg13g2_xnor2_1 _363_ (
+    .A(mcount[3]),
+    .B(mcount[0]),
     .Y(_036_)
   );
-  sg13g2_dfrbpq_1 _370_ (
+  sg13g2_dfrbpq_1 _364_ (
     .CLK(mclk),
     .D(_006_),
     .Q(mcount[3]),
     .RESET_B(armed)
   );
-  sg13g2_dfrbpq_1 _371_ (
+  sg13g2_dfrbpq_1 _365_ (
     .CLK(mclk),
     .D(_036_),
     .Q(mcount[0]),
     .RESET_B(armed)
   );
-  sg13g2_dfrbpq_1 _372_ (
+  sg13g2_dfrbpq_1 _366_ (
     .CLK(mclk),
     .D(_035_),
     .Q(mcount[1]),
     .RESET_B(armed)
   );
-  sg13g2_dfrbpq_1 _373_ (
+  sg13g2_dfrbpq_1 _367_ (
     .CLK(mclk),
     .D(_017_),
     .Q(mcount[2]),
     .RESET_B(armed)
   );
-  sg13g2_dfrbpq_1 _374_ (
+  sg13g2_dfrbpq_1 _368_ (
     .CLK(ref_clk),
     .D(_034_),
     .Q(previous[0]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _375_ (
+  sg13g2_dfrbpq_1 _369_ (
     .CLK(ref_clk),
     .D(_033_),
     .Q(previous[1]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _376_ (
+  sg13g2_dfrbpq_1 _370_ (
     .CLK(ref_clk),
     .D(_032_),
     .Q(previous[2]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _377_ (
+  sg13g2_dfrbpq_1 _371_ (
     .CLK(ref_clk),
     .D(_031_),
     .Q(previous[3]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _378_ (
+  sg13g2_dfrbpq_1 _372_ (
     .CLK(ref_clk),
     .D(_030_),
     .Q(previous[4]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _379_ (
+  sg13g2_dfrbpq_1 _373_ (
     .CLK(ref_clk),
     .D(_029_),
     .Q(previous[5]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _380_ (
+  sg13g2_dfrbpq_1 _374_ (
     .CLK(ref_clk),
     .D(_028_),
     .Q(previous[6]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _381_ (
+  sg13g2_dfrbpq_1 _375_ (
     .CLK(ref_clk),
     .D(_027_),
     .Q(previous[7]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _382_ (
+  sg13g2_dfrbpq_1 _376_ (
     .CLK(ref_clk),
     .D(_026_),
     .Q(previous[8]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _383_ (
+  sg13g2_dfrbpq_1 _377_ (
     .CLK(ref_clk),
     .D(_019_),
     .Q(previous[9]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _384_ (
+  sg13g2_dfrbpq_1 _378_ (
     .CLK(ref_clk),
     .D(_023_),
     .Q(count[0]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _385_ (
+  sg13g2_dfrbpq_1 _379_ (
     .CLK(ref_clk),
     .D(_022_),
     .Q(_016_),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _386_ (
+  sg13g2_dfrbpq_1 _380_ (
     .CLK(ref_clk),
     .D(_021_),
     .Q(count[2]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _387_ (
+  sg13g2_dfrbpq_1 _381_ (
     .CLK(ref_clk),
     .D(_020_),
     .Q(count[3]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _388_ (
+  sg13g2_dfrbpq_1 _382_ (
     .CLK(ref_clk),
     .D(_018_),
     .Q(count[4]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _389_ (
+  sg13g2_dfrbpq_1 _383_ (
     .CLK(ref_clk),
     .D(_024_),
     .Q(count[5]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _390_ (
+  sg13g2_dfrbpq_1 _384_ (
     .CLK(ref_clk),
     .D(_025_),
     .Q(lock),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _391_ (
+  sg13g2_dfrbpq_1 _385_ (
     .CLK(ref_clk),
-    .D(_176_),
+    .D(_173_),
     .Q(rst_sync[0]),
     .RESET_B(en)
   );
-  sg13g2_dfrbpq_1 _392_ (
+  sg13g2_dfrbpq_1 _386_ (
     .CLK(ref_clk),
     .D(rst_sync[0]),
     .Q(rst_sync[1]),
     .RESET_B(en)
   );
-  sg13g2_dfrbpq_1 _393_ (
+  sg13g2_dfrbpq_1 _387_ (
     .CLK(ref_clk),
     .D(rng),
     .Q(rng_sync[0]),
     .RESET_B(en)
   );
-  sg13g2_dfrbpq_1 _394_ (
+  sg13g2_dfrbpq_1 _388_ (
     .CLK(ref_clk),
     .D(rng_sync[0]),
     .Q(rng_sync[1]),
     .RESET_B(en)
   );
-  sg13g2_dfrbpq_1 _395_ (
+  sg13g2_dfrbpq_1 _389_ (
     .CLK(ref_clk),
     .D(_005_),
     .Q(kick),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _396_ (
+  sg13g2_dfrbpq_1 _390_ (
     .CLK(ref_clk),
     .D(_001_),
     .Q(armed),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _397_ (
+  sg13g2_dfrbpq_1 _391_ (
     .CLK(ref_clk),
     .D(_002_),
     .Q(done),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _398_ (
+  sg13g2_dfrbpq_1 _392_ (
     .CLK(ref_clk),
     .D(_003_),
     .Q(flag_sync[0]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _399_ (
+  sg13g2_dfrbpq_1 _393_ (
     .CLK(ref_clk),
     .D(_004_),
     .Q(flag_sync[1]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _400_ (
+  sg13g2_dfrbpq_1 _394_ (
     .CLK(mclk),
-    .D(_175_),
+    .D(_172_),
     .Q(mrst_sync[0]),
     .RESET_B(en)
   );
-  sg13g2_dfrbpq_1 _401_ (
+  sg13g2_dfrbpq_1 _395_ (
     .CLK(mclk),
     .D(mrst_sync[0]),
     .Q(mrst_sync[1]),
     .RESET_B(en)
   );
-  sg13g2_dfrbpq_1 _402_ (
+  sg13g2_dfrbpq_1 _396_ (
     .CLK(mclk),
     .D(mbin_next[0]),
     .Q(mbin[0]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _403_ (
+  sg13g2_dfrbpq_1 _397_ (
     .CLK(mclk),
     .D(mbin_next[1]),
     .Q(mbin[1]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _404_ (
+  sg13g2_dfrbpq_1 _398_ (
     .CLK(mclk),
     .D(mbin_next[2]),
     .Q(mbin[2]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _405_ (
+  sg13g2_dfrbpq_1 _399_ (
     .CLK(mclk),
     .D(mbin_next[3]),
     .Q(mbin[3]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _406_ (
+  sg13g2_dfrbpq_1 _400_ (
     .CLK(mclk),
     .D(mbin_next[4]),
     .Q(mbin[4]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _407_ (
+  sg13g2_dfrbpq_1 _401_ (
     .CLK(mclk),
     .D(mbin_next[5]),
     .Q(mbin[5]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _408_ (
+  sg13g2_dfrbpq_1 _402_ (
     .CLK(mclk),
     .D(mbin_next[6]),
     .Q(mbin[6]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _409_ (
+  sg13g2_dfrbpq_1 _403_ (
     .CLK(mclk),
     .D(mbin_next[7]),
     .Q(mbin[7]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _410_ (
+  sg13g2_dfrbpq_1 _404_ (
     .CLK(mclk),
     .D(mbin_next[8]),
     .Q(mbin[8]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _411_ (
+  sg13g2_dfrbpq_1 _405_ (
     .CLK(mclk),
     .D(_000_[0]),
     .Q(mgray[0]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _412_ (
+  sg13g2_dfrbpq_1 _406_ (
     .CLK(mclk),
     .D(_000_[1]),
     .Q(mgray[1]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _413_ (
+  sg13g2_dfrbpq_1 _407_ (
     .CLK(mclk),
     .D(_000_[2]),
     .Q(mgray[2]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _414_ (
+  sg13g2_dfrbpq_1 _408_ (
     .CLK(mclk),
     .D(_000_[3]),
     .Q(mgray[3]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _415_ (
+  sg13g2_dfrbpq_1 _409_ (
     .CLK(mclk),
     .D(_000_[4]),
     .Q(mgray[4]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _416_ (
+  sg13g2_dfrbpq_1 _410_ (
     .CLK(mclk),
     .D(_000_[5]),
     .Q(mgray[5]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _417_ (
+  sg13g2_dfrbpq_1 _411_ (
     .CLK(mclk),
     .D(_000_[6]),
     .Q(mgray[6]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _418_ (
+  sg13g2_dfrbpq_1 _412_ (
     .CLK(mclk),
     .D(_000_[7]),
     .Q(mgray[7]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _419_ (
+  sg13g2_dfrbpq_1 _413_ (
     .CLK(mclk),
     .D(_000_[8]),
     .Q(mgray[8]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _420_ (
+  sg13g2_dfrbpq_1 _414_ (
     .CLK(mclk),
     .D(mbin_next[9]),
     .Q(mgray[9]),
     .RESET_B(mrst_sync[1])
   );
-  sg13g2_dfrbpq_1 _421_ (
+  sg13g2_dfrbpq_1 _415_ (
     .CLK(ref_clk),
     .D(mgray[0]),
     .Q(gray_meta[0]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _422_ (
+  sg13g2_dfrbpq_1 _416_ (
     .CLK(ref_clk),
     .D(mgray[1]),
     .Q(gray_meta[1]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _423_ (
+  sg13g2_dfrbpq_1 _417_ (
     .CLK(ref_clk),
     .D(mgray[2]),
     .Q(gray_meta[2]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _424_ (
+  sg13g2_dfrbpq_1 _418_ (
     .CLK(ref_clk),
     .D(mgray[3]),
     .Q(gray_meta[3]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _425_ (
+  sg13g2_dfrbpq_1 _419_ (
     .CLK(ref_clk),
     .D(mgray[4]),
     .Q(gray_meta[4]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _426_ (
+  sg13g2_dfrbpq_1 _420_ (
     .CLK(ref_clk),
     .D(mgray[5]),
     .Q(gray_meta[5]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _427_ (
+  sg13g2_dfrbpq_1 _421_ (
     .CLK(ref_clk),
     .D(mgray[6]),
     .Q(gray_meta[6]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _428_ (
+  sg13g2_dfrbpq_1 _422_ (
     .CLK(ref_clk),
     .D(mgray[7]),
     .Q(gray_meta[7]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _429_ (
+  sg13g2_dfrbpq_1 _423_ (
     .CLK(ref_clk),
     .D(mgray[8]),
     .Q(gray_meta[8]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _430_ (
+  sg13g2_dfrbpq_1 _424_ (
     .CLK(ref_clk),
     .D(mgray[9]),
     .Q(gray_meta[9]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _431_ (
+  sg13g2_dfrbpq_1 _425_ (
     .CLK(ref_clk),
     .D(gray_meta[0]),
     .Q(gray_sync[0]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _432_ (
+  sg13g2_dfrbpq_1 _426_ (
     .CLK(ref_clk),
     .D(gray_meta[1]),
     .Q(gray_sync[1]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _433_ (
+  sg13g2_dfrbpq_1 _427_ (
     .CLK(ref_clk),
     .D(gray_meta[2]),
     .Q(gray_sync[2]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _434_ (
+  sg13g2_dfrbpq_1 _428_ (
     .CLK(ref_clk),
     .D(gray_meta[3]),
     .Q(gray_sync[3]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _435_ (
+  sg13g2_dfrbpq_1 _429_ (
     .CLK(ref_clk),
     .D(gray_meta[4]),
     .Q(gray_sync[4]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _436_ (
+  sg13g2_dfrbpq_1 _430_ (
     .CLK(ref_clk),
     .D(gray_meta[5]),
     .Q(gray_sync[5]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _437_ (
+  sg13g2_dfrbpq_1 _431_ (
     .CLK(ref_clk),
     .D(gray_meta[6]),
     .Q(gray_sync[6]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _438_ (
+  sg13g2_dfrbpq_1 _432_ (
     .CLK(ref_clk),
     .D(gray_meta[7]),
     .Q(gray_sync[7]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _439_ (
+  sg13g2_dfrbpq_1 _433_ (
     .CLK(ref_clk),
     .D(gray_meta[8]),
     .Q(gray_sync[8]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _440_ (
+  sg13g2_dfrbpq_1 _434_ (
     .CLK(ref_clk),
     .D(gray_meta[9]),
     .Q(gray_sync[9]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _441_ (
+  sg13g2_dfrbpq_1 _435_ (
     .CLK(ref_clk),
     .D(flo),
     .Q(flo_sync[0]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _442_ (
+  sg13g2_dfrbpq_1 _436_ (
     .CLK(ref_clk),
     .D(flo_sync[0]),
     .Q(flo_sync[1]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _443_ (
+  sg13g2_dfrbpq_1 _437_ (
     .CLK(ref_clk),
     .D(fhi),
     .Q(fhi_sync[0]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _444_ (
+  sg13g2_dfrbpq_1 _438_ (
     .CLK(ref_clk),
     .D(fhi_sync[0]),
     .Q(fhi_sync[1]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _445_ (
+  sg13g2_dfrbpq_1 _439_ (
     .CLK(ref_clk),
     .D(_008_),
     .Q(window[0]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _446_ (
+  sg13g2_dfrbpq_1 _440_ (
     .CLK(ref_clk),
     .D(_009_),
     .Q(window[1]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _447_ (
+  sg13g2_dfrbpq_1 _441_ (
     .CLK(ref_clk),
     .D(_010_),
     .Q(window[2]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _448_ (
+  sg13g2_dfrbpq_1 _442_ (
     .CLK(ref_clk),
     .D(_011_),
     .Q(window[3]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _449_ (
+  sg13g2_dfrbpq_1 _443_ (
     .CLK(ref_clk),
     .D(_012_),
     .Q(window[4]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _450_ (
+  sg13g2_dfrbpq_1 _444_ (
     .CLK(ref_clk),
     .D(_013_),
     .Q(window[5]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _451_ (
+  sg13g2_dfrbpq_1 _445_ (
     .CLK(ref_clk),
     .D(_014_),
     .Q(window[6]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _452_ (
+  sg13g2_dfrbpq_1 _446_ (
     .CLK(ref_clk),
     .D(_015_),
     .Q(window[7]),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_dfrbpq_1 _453_ (
+  sg13g2_dfrbpq_1 _447_ (
     .CLK(ref_clk),
     .D(_007_),
     .Q(rail_seen),
     .RESET_B(rst_sync[1])
   );
-  sg13g2_tiehi _454_ (
-    .L_HI(_175_)
+  sg13g2_tiehi _448_ (
+    .L_HI(_172_)
   );
-  sg13g2_tiehi _455_ (
-    .L_HI(_176_)
+  sg13g2_tiehi _449_ (
+    .L_HI(_173_)
   );
   assign _000_[9] = mbin_next[9];
   assign sample[9] = gray_sync[9];
   assign mbin[9] = mgray[9];
-  assign kick_at[3] = rng_sync[1];
+  assign kick_at[5:3] = { rng_sync[1], kick_at[2], rng_sync[1] };
   assign flag = mcount[3];
   assign rst_n = rst_sync[1];
   assign pre = pfdrst;

@@ -54,7 +54,9 @@ module tune_ctrl (
     logic       flag;
     logic [5:0] kick_at;
 
-    assign kick_at = rng_sync[1] ? 6'd12 : 6'd6;
+    // About 1.9 us after enable in both ranges: a kick into a core whose
+    // common modes and tuning current are still settling decays.
+    assign kick_at = rng_sync[1] ? 6'd40 : 6'd20;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin

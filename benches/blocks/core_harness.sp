@@ -43,15 +43,13 @@ xh vdd 0 inp inn outp outn m1p m1n vcm en range iref itune kick mclk rng rngb ha
 .tran 0.5n {tstop} 0 1n
 
 .control
-save v(m1p) v(m1n) v(xh.vng) v(xh.xamp.vi) v(xh.xamp.rs) v(xh.xamp.rr) v(xh.xamp.s2p) v(xh.xamp.s2n)
+save v(m1p) v(m1n) v(xh.vng) v(xh.xamp.rs) v(xh.xamp.rr) v(xh.xamp.s2p) v(xh.xamp.s2n)
 op
 let vngop = v(xh.vng)
-let viop = v(xh.xamp.vi)
 echo "op_vng_v = $&vngop"
-echo "op_vi_v = $&viop"
 run
 let vd = v(m1p) - v(m1n)
 set wr_singlescale
-wrdata harness.txt vd v(xh.vng) v(xh.xamp.vi) v(xh.xamp.rs) v(xh.xamp.rr)
+wrdata harness.txt vd v(xh.vng) v(xh.xamp.rs) v(xh.xamp.rr)
 .endc
 .end

@@ -54,7 +54,7 @@ cmn    m1n  0 50f
 .tran 0.2n {tstop} 0 1n
 
 .control
-save @n.xcore.xmna.xtp.nsg13_lv_nmos[ids] v(m1p) v(m1n) v(vng) i(vdd) v(xamp.rs) v(xamp.rr) v(xamp.rp) v(xamp.rn) v(xamp.s1p) v(xamp.s2p) v(xamp.q2p) v(xamp.q2n) v(xamp.vi) i(vicgm)
+save @n.xcore.xmna.xtp.nsg13_lv_nmos[ids] v(m1p) v(m1n) v(vng) i(vdd) v(xamp.rs) v(xamp.rr) v(xamp.rp) v(xamp.rn) v(xamp.s1p) v(xamp.s2p) v(xamp.q2p) v(xamp.q2n) i(vicgm)
 run
 let vd = v(m1p) - v(m1n)
 let te = time[length(time)-1]
@@ -92,6 +92,6 @@ meas tran rrv avg v(xamp.rr) from=$&t4 to=$&te
 meas tran rpv avg v(xamp.rp) from=$&t4 to=$&te
 meas tran rnv avg v(xamp.rn) from=$&t4 to=$&te
 meas tran icg avg i(vicgm) from=$&t4 to=$&te
-wrdata core_master.txt vd v(vng) v(xamp.rs) v(xamp.rr) v(xamp.vi) @n.xcore.xmna.xtp.nsg13_lv_nmos[ids]
+wrdata core_master.txt vd v(vng) v(xamp.rs) v(xamp.rr) @n.xcore.xmna.xtp.nsg13_lv_nmos[ids]
 .endc
 .end

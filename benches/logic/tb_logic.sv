@@ -7,8 +7,8 @@ module tb_logic;
 
     localparam int WINDOW    = 256;
     localparam int TIMEOUT   = 64;
-    localparam int KICK_HIGH = 12;     // ref edges from the start, 21.4 MHz
-    localparam int KICK_LOW  = 6;      // ref edges from the start, 10.7 MHz
+    localparam int KICK_HIGH = 40;     // ref edges from the start, 21.4 MHz
+    localparam int KICK_LOW  = 20;     // ref edges from the start, 10.7 MHz
 
     // The loop model settles inside the first window after release, so lock
     // must rise at the end of that window or the next.
