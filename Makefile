@@ -10,7 +10,7 @@ RANGE   ?= 1
 # lock run each took 25% more CPU time than one alone, and four took none more.
 JOBS    ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
-.PHONY: all test deps unit signoff lock block rtl rebuild clean
+.PHONY: all test deps unit signoff lock block crossings crossing-runs rtl rebuild clean
 
 all: rebuild
 
@@ -48,6 +48,34 @@ lock: build/tune_ctrl/tune_ctrl.vvp
 # make block DECK=benches/blocks/tunectrl.sp CORNER=ss_cold PARAMS="rngv=0 mclk_on=1"
 block:
 	tools/blocksim $(DECK) $(CORNER) $(PARAMS)
+
+# ----------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ----------------------------------------------------------------------------
+# Every block's shortest bench at tt and the four crossings, then the judged
+# table in doc/crossings.rst. The records are cleared first, so that a stale
+# run is never judged.
+CROSSING_CORNERS := tt ss_cold_typ ff_hot_low ss_bcs ff_wcs
+CROSSING_BLOCKS   = $(shell $(PYTHON) tools/crossings.py blocks)
+CROSSING_RUNS     = $(foreach block,$(CROSSING_BLOCKS),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(block).$(corner).txt))
+
+crossings:
+	rm -rf build/crossings
+	$(MAKE) -j $(JOBS) crossing-runs
+	$(PYTHON) tools/crossings.py report
+
+crossing-runs: $(CROSSING_RUNS)
+
+build/crossings/lock.%.txt:
+	@mkdir -p $(@D)
+	$(PYTHON) tools/crossings.py lock $* > $@.tmp && mv $@.tmp $@
+
+build/crossings/%.txt:
+	@mkdir -p $(@D)
+	$(PYTHON) tools/crossings.py run $(basename $*) $(patsubst .%,%,$(suffix $*))
+
+# the slave and master benches run at the corner's own lock current
+$(foreach corner,$(CROSSING_CORNERS),$(foreach block,gmc_core cmfb_amp amp_loop,$(eval build/crossings/$(block).$(corner).txt: build/crossings/lock.$(corner).txt)))
 
 clean:
 	rm -rf build

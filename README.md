@@ -250,6 +250,11 @@ block bench outside sign-off. A deck with parameters takes them in PARAMS,
 for example `make block DECK=benches/blocks/tunectrl.sp CORNER=tt
 PARAMS="rngv=1 mclk_on=0"` for the sequencer's timeout at 21.4 MHz.
 
+`make crossings` runs every block's shortest block bench at tt and at the
+four corner crossings (`ss_cold_typ`, `ff_hot_low`, `ss_bcs`, `ff_wcs`),
+at most JOBS runs at once, and writes the judged results to
+`doc/crossings.rst`. It is not part of CI.
+
 ## 4 Files
 
 The following table lists where the parts of the IP are.
