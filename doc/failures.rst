@@ -657,3 +657,26 @@ other integrator's common mode the opposite way, and two such inversions
 make a positive loop beside the CMFBs. Tails of 16u/4u in place of 8u/2u
 (same W/L, half the output conductance) stopped the growth in the whole-IP
 start-up at tt.
+
+F91. The amplitude loop's mirrors from the tuning-current gate were sized
+against a diode of L = 2 um. Once the core's diode became a replica at
+L = 4 um, the mirrors of L = 2 um carried about half their intended share at
+ss_cold, and the master's start source fell to a fifth of the unit density.
+The mirrors from vtn now use L = 4 um.
+
+F92. At ss_hot the detector's first stage ran with 60 mV across its pair,
+because its rhigh loads grow at wcs and 85 C while the constant-gm current
+follows rppd. The loads went from 92 to 60 kohm and the degeneration from
+33 to 16 kohm, which keeps the stage's gain at about 3.
+
+F93. The amplitude loop with the new core is not settled. With the fixed
+source at itune/24 and the proportional path at itune/12 a side (the landed
+sizes) the master holds 37 mV at the tt, 10.7 MHz low span end and 35 mV at
+ff_cold, rings between 2 and 55 mV at tt, 12 uA, and dies at ss_hot and
+ss_cold after the kick (core_master block bench). A source of itune/8
+starts every corner but squegs at tt. A source of itune/8 with a third of
+the proportional gain runs at every corner, at 250 mV to 590 mV, where the
+master's frequency falls by up to 35%. An integral path wound up at the
+start overshoot and held the master off (F86 covers the first loop). The
+detector's response at 1.08 V is the open question: at ss_hot the rectified
+difference moved by under 2 mV between a quiet master and one at 475 mV.
