@@ -434,3 +434,59 @@ the fixes below stand for the next cut of the unit.
      - later: any shared bias line of the core is precharged at enable or
        driven with at least C dV per microsecond
      - later: the startup bench's bias settling at every corner
+
+7 Status after the circuit redesign
+===================================
+
+The redesign of the core, the constant-gm bias, the V-to-I converter and the
+amplitude loop addressed the findings as follows. The figures come from the
+block benches and the sign-off run named in the README, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 12
+
+   * - Finding
+     - What was built
+     - State
+   * - RV5
+     - ``ip/gmc_core.spice`` is written by hand: one unit half (``gm_half``)
+       with its count as a width factor, each size with its reason once; the
+       generator is removed
+     - done
+   * - RV2, RV7
+     - Gq is one unit run at 1/35 (half A) and 1/15 (half B) of the unit
+       current. A longer pair did not lower the loss (F80), the cascode
+       stays rejected (RC1 to RC3), so the parasitic net damping (7% to 11%
+       of G) still sets most of Q and spreads with the lock current
+     - open
+   * - RV12
+     - the constant-gm bias is built from unit pair devices at the unit's
+       density with the unit's rppd, and the core's tuning-current input is
+       a replica of pair and tail (F82, F85); the core bench finds the ss_hot
+       and ss_cold lock points inside the span
+     - built, rows open
+   * - RV20
+     - the converter spans 0.43 to about 2.1 of the constant-gm current
+     - built
+   * - RV17, RV18
+     - the pair keeps 0.7u/1u with D about 0.3; tails of 16u/4u; the ss_hot
+       span top leaves the tail 27 mV of margin
+     - open
+   * - RV3, RV8, RV9, RV21
+     - two degenerated, resistor-loaded detector stages with an overdrive
+       replica through identical stages, a follower on the negative-g gate
+       line and a proportional path; the loop does not yet hold the master
+       at every corner (F86, F87, F91 to F93)
+     - open
+   * - RV16
+     - the controller kicks at 40 and 20 reference edges (about 1.9 us),
+       after the core's common modes settle
+     - built, rows open
+   * - RV15, RV22
+     - the noise bench and its own rows; Cint is a 35u x 35u MIM (1.84 pF)
+     - built
+   * - RC6
+     - three quarters of every load follow a replica of the tail current, and
+       the CMFB trims the rest (F88)
+     - built
