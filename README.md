@@ -48,149 +48,103 @@ reference must change with it.
 
 ## 2 Results
 
-This is the first whole circuit: every analog block is transistors on the
-schematic, with estimated wire loads, and no block is drawn yet. The top cell
-`ifbpf` instances the analog part `ifbpf_analog` and the controller
-`tune_ctrl` of kit cells. The whole-IP benches build their own top
-(`benches/ifbpf_cosim.spice`) from `ifbpf_analog` and the controller's gate
-netlist in ngspice's d_cosim (Icarus), with a kit buffer on every bridge; the
-PFD stays at transistor level, and tune_ctrl at transistor level keeps its
-own block bench. Unless a figure says otherwise, it comes from one full
-sign-off run (`.ci/run` in a clean clone with an empty HOME, commit d732a8a,
-all four corners, both ranges), and all figures are from the schematic. The
-run ended SIGNOFF OPEN, and `signoff/pending` lists each row that is not met,
-with its reason.
+The circuit was redesigned from the core outwards. Every transconductor
+instances one hand-written unit half (`gm_half` in `ip/gmc_core.spice`) with
+its count as a width factor, Gq is one unit at a fraction of the unit
+current, the tuning-current input and three quarters of every load follow
+replicas of the unit's tail, the constant-gm bias is built from unit pair
+devices with the unit's rppd, the V-to-I converter spans 0.43 to about 2.1 of
+its current, and the amplitude loop detects the master after two resistor-
+loaded stages against a replica of the pair overdrive. Every block is
+transistors on the schematic with estimated wire loads, and no block is
+drawn. The design is not yet complete: the amplitude loop does not hold the
+master at every corner (doc/failures.rst, F93), so most whole-IP rows are not
+met and are listed in `signoff/pending`.
+
+Unless a figure says otherwise it comes from one full sign-off run of commit
+184ac3c (`signoff run -j 4 signoff/ifbpf.toml`, all four corners, both
+ranges), and every figure is from the schematic. The `noise` figures come
+from a rerun of that bench at every corner after its cell list was corrected
+(commit after 184ac3c); the `im3` bench could not trim the master and printed
+no figure. The run ended SIGNOFF FAIL because the pending list then
+described the previous circuit; the list now holds every row it missed.
 
 The following table lists the main figures at the typical corner.
 
 | Figure | Unit | 21.4 MHz | 10.7 MHz | Limit | Run |
 |--------|------|----------|----------|-------|-----|
-| Lock time from enable | us | 3.03 | 4.11 | 8 at most | `lock`, tt |
-| Slave centre error after lock | % | 0.82 (21.576 MHz) | 0.78 (10.783 MHz) | 2.5 at most | `lock`, tt |
-| Slave Q after lock | | 9.54 | 9.41 | 8.5 to 11.5 | `lock`, tt |
-| Supply current, locked | mA | 0.495 | 0.367 | 1.2 at most (21.4 MHz) | `lock`, tt |
-| Tuning current at lock | uA | 11.85 (1.25 of the constant-gm current) | 11.30 (1.20) | 0.55 to 1.9 of it | `lock`, tt |
-| Master amplitude at lock, peak differential | mV | 39.9 | 38.3 | | `lock`, tt |
-| IM3, two tones 200 kHz apart, 20 mV pp each | dBc | -42.9 | -42.8 | -40 at most | `im3`, tt |
-| Tuning-loop phase margin | deg | 55.3 at 915 kHz | 55.2 at 463 kHz | 45 at least | `pll`, tt |
-| Common-mode loop phase margins | deg | 63.8 to 107.2 | 51.1 to 72.2 | 45 at least | `stability`, tt |
-| Amplitude loop margin, low and high span end | deg | 16.8, 10.0 | 16.4, 12.6 | 45 at least | `stability`, tt |
-| Master from a 64 uV seed to 90% amplitude, low and high span end | us | 0.67, 0.41 | 1.35, 0.77 | 2 at most | `startup`, tt |
-| Bias settling after enable | us | 1.06 | 1.17 | 1 at most | `startup`, tt |
-| Master-to-slave offset, nominal circuit | % | -0.93 | -0.60 | -3 to 3 (3 sigma) | `offset`, tt, no mismatch |
-| Master amplitude 1 us after the controller's kick (kick at 0.656 us) | mV | 73.2 | 54.6 | | `lock`, tt |
-| Output noise density at the slave's centre | nV/rtHz | 207.3 | 289.5 | 320 at most (own row) | `noise`, tt |
-| Output noise in the 3 dB band | uV rms | 275.7 | 274.5 | 290 at most (own row) | `noise`, tt |
-| Dynamic range, one 20 mV pp tone over the in-band noise | dB | 28.2 | 28.2 | 27 at least (own row) | `noise`, tt |
-| Excess phase of Gm2 or Gm3, worse span end | deg | 0.94 | 0.48 | 0.5 at most (own row) | `core`, tt |
-| Gm2 tail, pair and load margins, worse span end | mV | 425, 183, 91 | 425, 183, 91 | 100 at least (own rows) | `core`, tt |
-| CPU time of the lock run, one thread | min | 12.5 | 8.1 | 10 | `lock`, tt |
+| Lock time from enable | us | not locked | 5.47 | 8 at most | `lock`, tt |
+| Slave centre error after lock | % | | 0.87 (10.794 MHz) | 2.5 at most | `lock`, tt |
+| Slave Q after lock | | | 10.34 | 8.5 to 11.5 | `lock`, tt |
+| Supply current, locked | mA | | 0.708 | 1.2 at most (21.4 MHz) | `lock`, tt |
+| Tuning current at lock | uA | | 11.55 (0.93 of the constant-gm current) | 0.43 to 2.1 of it | `lock`, tt |
+| Master amplitude before the step, peak differential | mV | | 48.1 | | `lock`, tt |
+| Master amplitude 1 us after the kick (kick at 1.96 us) | mV | 44.7 | 45.6 | | `lock`, tt |
+| Tuning-loop phase margin | deg | 54.9 | 54.6 | 45 at least | `pll`, tt |
+| Master-to-slave offset, 30 mismatch samples | % | 4 dead, -40.2 to -2.2 | mean -0.889, sigma 0.229 | -3 to 3 (3 sigma) | `offset`, tt |
+| Bias settling after enable | us | 1.34 | 1.32 | 1 at most | `startup`, tt |
+| Output noise density at the slave's centre | nV/rtHz | 232.1 | 317.6 | 320 at most (own row) | `noise`, tt |
+| Output noise in the 3 dB band | uV rms | 293.3 | 283.3 | 290 at most (own row) | `noise`, tt |
+| Dynamic range, one 20 mV pp tone | dB | 27.6 | 28.0 | 27 at least (own row) | `noise`, tt |
 
-The frequencies are counted from zero crossings. The slave's centre is taken
-where the phase of its response passes through zero in the lock bench's
-ring-down, and where the imaginary part of the inverse response does in the
-offset bench (`meas/frequency.py`). The forced-current benches run at 0.44
-and 2.1 of each corner's own constant-gm current, and the `im3` and `pll`
-benches at the current that the trim search finds for the reference, each
-printed with the frequency counted there (11.89 uA and 21.400 MHz at tt,
-21.4 MHz). The nominal offsets come from
-`signoff sim signoff/ifbpf.toml offset --corner tt --at range=R --samples 0`
-on the same benches. They carry the gear integration's phase lag of the
-master, which reads it 0.40% slow at 21.4 MHz and 0.12% slow at 10.7 MHz
-(doc/failures.rst, F59); the bench integrates the master by the trapezoidal
-rule at twice gear's step, which keeps that lag (F69). The 30-sample mismatch run has a dead master in 5
-samples in each range, so the row is not measured, and the 25 live samples
-give -1.10% (sigma 0.43%) at 21.4 MHz and -0.81% (sigma 0.54%) at 10.7 MHz.
+The following table lists the lock run at every corner.
 
-The amplitude-loop margin is read from the envelope after a charge step that
-now lands on the master's first positive peak after 4 us. At a fixed time
-the step met the master at whatever phase the integration left it in, and
-the margin followed that phase (F60), so every amplitude-loop figure differs
-from the earlier runs.
+| Corner | 21.4 MHz | 10.7 MHz |
+|--------|----------|----------|
+| tt | master squegs and dies at 4.6 us, PLL at its ceiling | locked, 5.47 us, 0.87%, Q 10.34 |
+| ff_cold | no figure | master runs off to 13.5 MHz |
+| ss_cold | master does not start after the kick | master at 10.62 MHz, not locked |
+| ss_hot | master does not start after the kick | master does not start after the kick |
 
-The following table lists the lock run at every corner. Every run reached the
-end of its record with no unknown at a bridge. A run that does not lock has
-its master frequency read at the end of the record, and its tuning current
-and master amplitude are not printed.
+The `core` bench runs the slave at the two span ends (0.44 and 2.1 of each
+corner's constant-gm current) and reads its two-node admittances with
+differential AC probes. The following table lists its figures at 21.4 MHz;
+the excess phase of Gm2 and Gm3 stays at or below 0.40 degree everywhere.
 
-| Corner | Range | Locked | Tuning current | Of the constant-gm current | Lock time | Centre error | Q | Master amplitude | CPU time |
-|--------|-------|--------|----------------|-----------------------------|-----------|--------------|---|------------------|----------|
-| tt | 21.4 MHz | yes | 11.85 uA | 1.25 | 3.03 us | 0.82% | 9.54 | 39.9 mV | 12.5 min |
-| tt | 10.7 MHz | yes | 11.30 uA | 1.20 | 4.11 us | 0.78% | 9.41 | 38.3 mV | 8.1 min |
-| ff_cold | 21.4 MHz | yes | 5.96 uA | 0.67 | 6.77 us | 1.29% | 11.74 | 33.5 mV | 14.5 min |
-| ff_cold | 10.7 MHz | yes | 5.74 uA | 0.65 | 7.48 us | 0.91% | 11.39 | 26.4 mV | 9.3 min |
-| ss_cold | 21.4 MHz | no, 21.04 MHz | | | | | | | 11.9 min |
-| ss_cold | 10.7 MHz | no, 10.66 MHz | | | | | | | 7.3 min |
-| ss_hot | 21.4 MHz | no, 20.18 MHz | | | | | | | 10.3 min |
-| ss_hot | 10.7 MHz | no, 10.33 MHz | | | | | | | 5.7 min |
+| Corner | Centre, low and high end | Q, low and high end | Net parasitic damping, % of G | Gq, % of G | Pair overdrive, mV |
+|--------|--------------------------|---------------------|-------------------------------|------------|--------------------|
+| tt | 15.2, 28.2 MHz | 11.83, 8.19 | 8.0 to 11.2 | 0.46 to 1.10 | 112 to 252 |
+| ss_cold | 11.7, 23.3 MHz | 14.31, 10.90 | 6.8 to 8.6 | 0.20 to 0.62 | 64 to 163 |
+| ss_hot | 12.0, 23.0 MHz | 11.79, 7.94 | 8.0 to 11.5 | 0.47 to 1.17 | 130 to 304 |
+| ff_cold | 19.6, 35.9 MHz | 12.45, 8.19 | 7.6 to 11.2 | 0.44 to 1.08 | 95 to 208 |
 
-At ss_hot and ss_cold the lock point lies above the V-to-I ceiling, because
-the constant-gm current does not track the core: the trim search puts it at
-21.1 uA to 22.5 uA at ss_hot and 11.8 uA to 12.2 uA at ss_cold, where the
-converter stops at 19.2 uA and 11.4 uA. The ff_cold lock points sit 17% and
-22% above the span floor, and Q there is 11.4 to 11.7. The ff_cold, 10.7 MHz
-lock time is not a settled figure, because the tuning current still rings at
-the end of the record (F51). The controller kicks the master at 0.656 us at
-every corner, before the bias has settled. One microsecond later the master
-holds 54.6 mV to 73.2 mV at tt and 37.3 mV and 54.1 mV at ff_cold, but under
-0.002 mV at ss_hot and ss_cold in both ranges: there the kick does not start
-it (RV6, RV16). The master amplitude is the peak over the
-microsecond before the input steps. The CPU time is the user and system time
-of each run's ngspice process (F57 explains why the earlier figures, read
-from ngspice's analysis time, were higher), with the lock bench at reltol
-3e-4 (F54).
-
-IM3 at the counted trim current runs from -54.6 dBc (ss_hot, 21.4 MHz) to -30.1 dBc
-(ff_cold, 21.4 MHz). At 10.7 MHz it reads 0.43 dB to 0.64 dB higher than in
-earlier runs, because the im3 bench's time step there was too long for IM3 to
-converge (F68). The tuning-loop margin from 43.2 deg (ff_cold,
-10.7 MHz) to 55.3 deg; at ss_hot and ss_cold the `pll` bench finds no
-control voltage for the trimmed current. The amplitude loop misses its margin
-at every corner (6.4 deg to 24.1 deg where it settles, and 70.4 deg at the
-ss_cold, 10.7 MHz low span end), and it is unstable at the ss_cold, 21.4 MHz
-low span end. The bias settles in 0.86 us to 1.79 us where it is measured;
-at ff_cold, 21.4 MHz its 0.96 us is set by a ripple of the squarer's bias
-(ibs) that touches the 1% band, and at ss_hot and ss_cold, 21.4 MHz a bias
-node still moves at the end of the record.
-
-The `noise` bench runs `.noise` on the slave at the tuning current that
-centres it (from an AC sweep against current) and integrates the output
-noise over its 3 dB band. The output noise density at the centre runs from
-200 nV/rtHz (ss_hot, 21.4 MHz) to 314 nV/rtHz (ss_cold, 10.7 MHz), the
-in-band noise from 257 uV to 289 uV rms, and the dynamic range for one
-20 mV pp tone from 27.8 dB (ss_hot, 10.7 MHz) to 28.8 dB. The own noise rows
-are bounded by these first-circuit figures, so the redesign must keep or
-lower them. The kit's rppd resistors carry 13% of the output noise power at
-tt, 21.4 MHz, and the PMOS loads of Gm2 and Gm3 about half.
-
-The `core` bench runs the slave at both span ends and reads its two-node
-admittances with differential AC probes. At every corner the net parasitic
-damping lies between 6.9% and 11.6% of G, while Gq is only 1.3% to 1.7% of
-G at 21.4 MHz and 0.2% to 0.3% at 10.7 MHz, so Q comes from parasitics
-(RV2, RV7). The excess phase of Gm2 and Gm3 exceeds 0.5 degree at the high
-span end in five of eight corner and range runs (1.08 degrees at ff_cold,
-21.4 MHz), and the loads keep only 87 mV to 91 mV at the high span end at tt
-and ff_cold. The Gm2 pair runs at gm/Id 31 with 6 mV of overdrive at the
-ss_cold low span end and at 98 mV at the ss_hot high span end.
+Every corner's 21.4 MHz lies inside its span, so the constant-gm current now
+tracks the core (RV12). Q falls across the span because the pairs' own
+output conductance grows with the tuning current, and Gq is only a small
+part of the damping (RV2, RV7). The tail keeps 27 mV over saturation at the
+ss_hot span top and the loads 92 mV to 97 mV at the high span end, against
+100 mV (own rows). The output noise density runs from 221 nV/rtHz (ss_hot,
+21.4 MHz) to 327 nV/rtHz (ss_hot, 10.7 MHz), and the dynamic range from
+27.3 dB to 28.8 dB; the ss_cold, 10.7 MHz noise run stops on an operating
+point.
 
 The following table lists the controller's figures (`logic` and `flow`
-benches, same run).
+benches, same run). The controller now kicks the master at 40 reference
+edges at 21.4 MHz and 20 at 10.7 MHz (about 1.9 us after enable), after the
+core's common modes settle.
 
 | Figure | Value | Limit |
 |--------|-------|-------|
 | Logic bench failures (RTL and gate netlist) | 0 | 0 |
 | Outputs unknown after reset | 0 | 0 |
-| Worst setup slack, slow and fast corners, 5% derate | 19.52 ns | 0 at least |
-| Worst hold slack, slow and fast corners, 5% derate | 0.105 ns | 0 at least |
+| Worst setup slack, slow and fast corners, 5% derate | 19.50 ns | 0 at least |
+| Worst hold slack, slow and fast corners, 5% derate | 0.097 ns | 0 at least |
 | Route violations | 0 | 0 |
 
-The flow's own `make lvs` fails as installed and is not run. The planted
-Gray-encoder fault (`tests/faults/gray_last_bit.patch`) is caught by the logic
-bench.
+The flow's own `make lvs` fails as installed and is not run. Two planted
+faults are caught in the same run: the Gray-encoder fault
+(`tests/faults/gray_last_bit.patch`) by the logic bench, and Gm1's
+degeneration on Gm2's half A (`tests/faults/gm2_degeneration.patch`) by the
+core bench's excess-phase row.
 
 ### 2.1 Sign-off cost
 
-The full run took 148.0 CPU-minutes and 37.3 minutes of wall time, with at
+The run of 184ac3c took 36.6 minutes of wall time with at most four runs at
+once on an 8-core machine, and the tt, 10.7 MHz lock run 10.2 CPU-minutes.
+The table below is from the earlier full run of d732a8a, the last one whose
+cost was broken down by bench.
+
+That run took 148.0 CPU-minutes and 37.3 minutes of wall time, with at
 most four runs at once on an 8-core machine, within the budget of 200
 CPU-minutes. Every deck prints the CPU time of its own ngspice process, and
 every command bench that of the runs it made. The following table lists each
