@@ -4,15 +4,15 @@
 import os
 import sys
 
+sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 sys.path.insert(0, os.getcwd())
+from startup import SPAN                              # noqa: E402
 from meas.frequency import counted_frequency         # noqa: E402
 from meas.lock import amplitude_after, lock_time      # noqa: E402
 from meas.ringdown import fit_ringdown                # noqa: E402
 from meas.spice import cpu_seconds, refuse_unknowns      # noqa: E402
 from meas.waveform import (MeasureError, crossings, read_wrdata,  # noqa: E402
                            resample, window_mean)
-
-SPAN = (0.44, 2.1)
 
 
 def main():
@@ -53,8 +53,8 @@ def main():
     # lock point against the converter's span, 0.44 to 2.1 of the constant-gm current
     factor = itune / abs(window_mean(t, data["icgm"], t[-1] - 1e-6, t[-1]))
     print(f"tuning_factor = {factor:.4f}")
-    print(f"span_low_pct = {(factor / SPAN[0] - 1) * 100:.3f}")
-    print(f"span_high_pct = {(SPAN[1] / factor - 1) * 100:.3f}")
+    print(f"span_low_pct = {(factor / SPAN['low'] - 1) * 100:.3f}")
+    print(f"span_high_pct = {(SPAN['high'] / factor - 1) * 100:.3f}")
 
     # supply current and master while locked, before the steps
     print(f"idd_ma = {window_mean(t, data['idd'], t_up - 1e-6, t_up) * 1e3:.5f}")

@@ -46,7 +46,7 @@ xrc2   rc1  rc2  vss  rppd  w=0.5u l=26u
 xrc3   rc2  rp   vss  rppd  w=0.5u l=26u
 
 * ----------------------------------------------------------------------------
-* Signal gain, two degenerated stages of about 3.3
+* Signal gain, two degenerated stages of about 3
 * ----------------------------------------------------------------------------
 * Degeneration keeps the second stage linear up to about 30 mV at m1.
 xs1p   s1n  m1p  t1sp vss  sg13_lv_nmos w=8u    l=1u           $ 8 um2 for offset

@@ -9,7 +9,7 @@
 * pair on split tails with PMOS loads. A unit carries a quarter of itune a
 * side. Current from ip flows out of on, so an inverting cell swaps op and on.
 .subckt gm_half vdd vss ip in op on tail load fix n=1 wp=0.7u pl=1u wt=16u tl=4u wl=32u ll=4u rl=75u
-xpp   on   ip   sp   vss  sg13_lv_nmos w={wp*n} l={pl} ng={n}            $ Vov 0.1 V at the ff_cold lock point, 0.23 V at the ss_hot span top
+xpp   on   ip   sp   vss  sg13_lv_nmos w={wp*n} l={pl} ng={n}            $ Vov 0.1 V at the ff_cold lock point, 0.30 V at the ss_hot span top
 xpn   op   in   sn   vss  sg13_lv_nmos w={wp*n} l={pl} ng={n}
 xdeg  sp   sn   vss       rppd w=1u l={rl}                               $ gm R/2 about 0.3
 xtp   sp   tail vss  vss  sg13_lv_nmos w={wt*n} l={tl} ng={n}            $ W/L 4 for margin at the ss_hot span top, long against the common-mode coupling of Gm2 and Gm3
