@@ -680,3 +680,9 @@ master's frequency falls by up to 35%. An integral path wound up at the
 start overshoot and held the master off (F86 covers the first loop). The
 detector's response at 1.08 V is the open question: at ss_hot the rectified
 difference moved by under 2 mV between a quiet master and one at 475 mV.
+
+F94. The first sign-off run of the redesign printed no IM3 or noise figure:
+the harness that both benches include now instances ``cgm_bias`` for the
+detector's bias, but their cell lists in ``signoff/ifbpf.toml`` did not name
+it, so ngspice stopped on an unknown subcircuit. Both lists name
+``cgm_bias`` now.
