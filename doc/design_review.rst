@@ -467,8 +467,10 @@ block benches and the sign-off run named in the README, on the schematic.
        and ss_cold lock points inside the span
      - built, rows open
    * - RV20
-     - the converter spans 0.43 to about 2.1 of the constant-gm current
-     - built
+     - the converter was sized for a floor of 0.43 of the constant-gm
+       current (F85), but at ff_cold its output stays above the current
+       that centres the slave, so no control voltage centres it (F95)
+     - open
    * - RV17, RV18
      - the pair keeps 0.7u/1u with D about 0.3; tails of 16u/4u; the ss_hot
        span top leaves the tail 27 mV of margin
@@ -481,7 +483,8 @@ block benches and the sign-off run named in the README, on the schematic.
      - open
    * - RV16
      - the controller kicks at 40 and 20 reference edges (about 1.9 us),
-       after the core's common modes settle
+       but the integrators' common-mode loops are unstable closed loop, so
+       the common modes that the delay waits for still ring at tt (F90)
      - built, rows open
    * - RV15, RV22
      - the noise bench and its own rows; Cint is a 35u x 35u MIM (1.84 pF)

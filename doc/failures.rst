@@ -654,9 +654,15 @@ integrators still swung in antiphase with a period of about 0.4 us and
 growing amplitude. A gate common mode that moves the pair's sources moves
 the tail current through the tail's output conductance, which pulls the
 other integrator's common mode the opposite way, and two such inversions
-make a positive loop beside the CMFBs. Tails of 16u/4u in place of 8u/2u
-(same W/L, half the output conductance) stopped the growth in the whole-IP
-start-up at tt.
+make a positive loop through Gm2 and Gm3 beside the four CMFB loops. Tails
+of 16u/4u in place of 8u/2u (same W/L, half the output conductance) were
+fitted, but the ring still grows at tt. The integrators' common-mode loops
+are unstable closed loop, and at tt, 21.4 MHz the slave's common mode
+oscillates by itself, which moves the slave's centre far from 21.4 MHz even
+at the control voltage that centres it by AC. The stability bench breaks one
+CMFB output at a time, which leaves this loop closed and unseen, and the AC
+and ring-down benches start from the operating point, an unstable
+equilibrium, so none of them showed it. The loop is open.
 
 F91. The amplitude loop's mirrors from the tuning-current gate were sized
 against a diode of L = 2 um. Once the core's diode became a replica at
@@ -686,3 +692,25 @@ the harness that both benches include now instances ``cgm_bias`` for the
 detector's bias, but their cell lists in ``signoff/ifbpf.toml`` did not name
 it, so ngspice stopped on an unknown subcircuit. Both lists name
 ``cgm_bias`` now.
+
+F95. At ff_cold the V-to-I converter does not come down to the floor of 0.43
+of the constant-gm current that F85 set. Its output there stays above the
+current that centres the slave in either range, so no control voltage
+centres it. In the whole-IP lock run at ff_cold, 10.7 MHz the loop drives
+vctl to the bottom with ``flo`` high, and the master sits at its frequency
+at the floor current (13.5 MHz in the sign-off run of 184ac3c). The README
+and the pending list first put that run-off down to the amplitude loop
+(F93). The core bench feeds the core ideal shares of 0.44 and 2.1 of the
+constant-gm current in place of the converter, and the pll bench sweeps
+vctl from 0.25 V only (10.2 uA at ff_cold in the same run), so neither
+showed the floor. The floor is open.
+
+F96. Two statements in the README claimed more than any run had shown. The
+pin table gave ``en`` low as drawing below 1 uA, but the bias benches read
+the power-down current of the bias chain alone, never with the core, and
+``iref`` stays a diode that keeps sinking the reference current while
+``en`` is low. No requirement sets a power-down current. The bias-settling
+figure stood for every bias and common-mode node, but the startup
+bench reads the bias nodes and the CMFB outputs, not the integrators' common
+modes, which ring (F90) and settle later. Both statements now say only what
+holds.

@@ -23,7 +23,7 @@ rectifier inputs and kick switch, so every integrator node is loaded alike.
              +-----------------------------------------------------------------+
    cmfb_amp x4 (source-follower sense)     amp_loop: master amplitude -> negative-g tail
    squarer: master -> mclk                 ref -> pfd <- mclk -> chargepump -> loop_filter -> vctl
-   cgm_bias (unit pair devices, unit rppd) -> v2i (0.44 to 2.1 of icgm, from vctl) -> itune, icp
+   cgm_bias (unit pair devices, unit rppd) -> v2i (from vctl) -> itune, icp
    bias (en and range buffers, iref, vcm)  tune_ctrl: ena, range, ref, mclk, flo, fhi -> pfdrst, pre, kick, lock
 ```
 
@@ -38,7 +38,7 @@ The top cell `ifbpf` has the following pins.
 | outp, outn | output    | bandpass output, specified for a 50 fF load on each side (next IF stage) |
 | vcm        | output    | common-mode reference for the driving stage, high impedance |
 | ref        | input     | CMOS reference clock at the selected centre frequency |
-| en         | input     | enable, high to run; low draws below 1 uA |
+| en         | input     | enable, high to run; low powers the IP down, while `iref` keeps sinking the reference current |
 | range      | input     | 1 selects 21.4 MHz, 0 selects 10.7 MHz |
 | iref       | input     | 10 uA reference current, sunk to vss |
 | lock       | output    | CMOS lock indicator, high after one window of 256 ref cycles within one mclk count of 256 with neither V-to-I rail flag set |
@@ -53,13 +53,15 @@ instances one hand-written unit half (`gm_half` in `ip/gmc_core.spice`) with
 its count as a width factor, Gq is one unit at a fraction of the unit
 current, the tuning-current input and three quarters of every load follow
 replicas of the unit's tail, the constant-gm bias is built from unit pair
-devices with the unit's rppd, the V-to-I converter spans 0.43 to about 2.1 of
-its current, and the amplitude loop detects the master after two resistor-
-loaded stages against a replica of the pair overdrive. Every block is
-transistors on the schematic with estimated wire loads, and no block is
-drawn. The design is not yet complete: the amplitude loop does not hold the
-master at every corner (doc/failures.rst, F93), so most whole-IP rows are not
-met and are listed in `signoff/pending`.
+devices with the unit's rppd, the V-to-I converter was sized for a floor of
+0.43 of its current (F85), and the amplitude loop detects the master after
+two resistor-loaded stages against a replica of the pair overdrive. Every
+block is transistors on the schematic with estimated wire loads, and no
+block is drawn. The design is not yet complete. The integrators'
+common-mode loops are unstable (doc/failures.rst, F90), the amplitude loop
+does not hold the master at every corner (F93), and at ff_cold the V-to-I
+converter does not come down to the current that centres the slave (F95).
+Most whole-IP rows are therefore not met and are listed in `signoff/pending`.
 
 Unless a figure says otherwise it comes from one full sign-off run of commit
 184ac3c (`signoff run -j 4 signoff/ifbpf.toml`, all four corners, both
@@ -77,27 +79,31 @@ The following table lists the main figures at the typical corner.
 | Slave centre error after lock | % | | 0.87 (10.794 MHz) | 2.5 at most | `lock`, tt |
 | Slave Q after lock | | | 10.34 | 8.5 to 11.5 | `lock`, tt |
 | Supply current, locked | mA | | 0.708 | 1.2 at most (21.4 MHz) | `lock`, tt |
-| Tuning current at lock | uA | | 11.55 (0.93 of the constant-gm current) | 0.43 to 2.1 of it | `lock`, tt |
+| Tuning current at lock | uA | | 11.55 (0.93 of the constant-gm current) | | `lock`, tt |
 | Master amplitude before the step, peak differential | mV | | 48.1 | | `lock`, tt |
 | Master amplitude 1 us after the kick (kick at 1.96 us) | mV | 44.7 | 45.6 | | `lock`, tt |
 | Tuning-loop phase margin | deg | 54.9 | 54.6 | 45 at least | `pll`, tt |
 | Master-to-slave offset, 30 mismatch samples | % | 4 dead, -40.2 to -2.2 | mean -0.889, sigma 0.229 | -3 to 3 (3 sigma) | `offset`, tt |
-| Bias settling after enable | us | 1.34 | 1.32 | 1 at most | `startup`, tt |
+| Bias-node and CMFB-output settling after enable | us | 1.34 | 1.32 | 1 at most | `startup`, tt |
 | Output noise density at the slave's centre | nV/rtHz | 232.1 | 317.6 | 320 at most (own row) | `noise`, tt |
 | Output noise in the 3 dB band | uV rms | 293.3 | 283.3 | 290 at most (own row) | `noise`, tt |
 | Dynamic range, one 20 mV pp tone | dB | 27.6 | 28.0 | 27 at least (own row) | `noise`, tt |
+
+The settling figure covers the bias nodes and the CMFB outputs only. The
+integrators' common modes, which the `startup` bench does not read, settle
+later.
 
 The following table lists the lock run at every corner.
 
 | Corner | 21.4 MHz | 10.7 MHz |
 |--------|----------|----------|
-| tt | master squegs and dies at 4.6 us, PLL at its ceiling | locked, 5.47 us, 0.87%, Q 10.34 |
-| ff_cold | no figure | master runs off to 13.5 MHz |
+| tt | master squegs and dies at 4.6 us, PLL at its ceiling; the slave's own common-mode oscillation moves its centre far from 21.4 MHz even at the control voltage that centres it by AC | locked, 5.47 us, 0.87%, Q 10.34 |
+| ff_cold | not locked, because the converter's floor lies above the current that centres the slave, so no control voltage centres it | converter at its floor, above the current that centres the slave, so no control voltage centres it; the master runs at 13.5 MHz, its frequency at the floor |
 | ss_cold | master does not start after the kick | master at 10.62 MHz, not locked |
 | ss_hot | master does not start after the kick | master does not start after the kick |
 
-The `core` bench runs the slave at the two span ends (0.44 and 2.1 of each
-corner's constant-gm current) and reads its two-node admittances with
+The `core` bench runs the slave at the two span ends, ideal shares of 0.44
+and 2.1 of each corner's constant-gm current, and reads its two-node admittances with
 differential AC probes. The following table lists its figures at 21.4 MHz;
 the excess phase of Gm2 and Gm3 stays at or below 0.40 degree everywhere.
 
@@ -108,8 +114,11 @@ the excess phase of Gm2 and Gm3 stays at or below 0.40 degree everywhere.
 | ss_hot | 12.0, 23.0 MHz | 11.79, 7.94 | 8.0 to 11.5 | 0.47 to 1.17 | 130 to 304 |
 | ff_cold | 19.6, 35.9 MHz | 12.45, 8.19 | 7.6 to 11.2 | 0.44 to 1.08 | 95 to 208 |
 
-Every corner's 21.4 MHz lies inside its span, so the constant-gm current now
-tracks the core (RV12). Q falls across the span because the pairs' own
+With these shares every corner's 21.4 MHz lies between the two ends, so
+the constant-gm current tracks the core (RV12). The bench feeds the shares
+from ideal sources in place of the converter, so it cannot show the
+converter's floor, which at ff_cold lies above the current that centres the
+slave in both ranges (F95). Q falls across the span because the pairs' own
 output conductance grows with the tuning current, and Gq is only a small
 part of the damping (RV2, RV7). The tail keeps 27 mV over saturation at the
 ss_hot span top and the loads 92 mV to 97 mV at the high span end, against
@@ -120,8 +129,9 @@ point.
 
 The following table lists the controller's figures (`logic` and `flow`
 benches, same run). The controller now kicks the master at 40 reference
-edges at 21.4 MHz and 20 at 10.7 MHz (about 1.9 us after enable), after the
-core's common modes settle.
+edges at 21.4 MHz and 20 at 10.7 MHz (about 1.9 us after enable). The delay
+was chosen for the core's common modes to settle, but their loops are
+unstable (F90), so at tt they still ring at the kick.
 
 | Figure | Value | Limit |
 |--------|-------|-------|
