@@ -103,8 +103,8 @@ The following table lists the lock run at every corner.
 | ss_hot | master does not start after the kick | master does not start after the kick |
 
 The `core` bench runs the slave at the two span ends, ideal shares of 0.44
-and 2.1 of each corner's constant-gm current, and reads its two-node admittances with
-differential AC probes. The following table lists its figures at 21.4 MHz;
+and 2.1 of each corner's constant-gm current, and reads its two-node
+admittances with differential AC probes. The following table lists its figures at 21.4 MHz;
 the excess phase of Gm2 and Gm3 stays at or below 0.40 degree everywhere.
 
 | Corner | Centre, low and high end | Q, low and high end | Net parasitic damping, % of G | Gq, % of G | Pair overdrive, mV |
