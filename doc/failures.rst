@@ -698,9 +698,9 @@ of the constant-gm current that F85 set. Its output there stays above the
 current that centres the slave in either range, so no control voltage
 centres it. In the whole-IP lock run at ff_cold, 10.7 MHz the loop drives
 vctl to the bottom with ``flo`` high, and the master sits at its frequency
-at the floor current (13.5 MHz in the sign-off run of 184ac3c). The README
-and the pending list first put that run-off down to the amplitude loop
-(F93). The core bench feeds the core ideal shares of 0.44 and 2.1 of the
+at the floor current (13.5 MHz in the sign-off run of 184ac3c, schematic).
+The README and the pending list first put that run-off down to the
+amplitude loop (F93). The core bench feeds the core ideal shares of 0.44 and 2.1 of the
 constant-gm current in place of the converter, and the pll bench sweeps
 vctl from 0.25 V only (10.2 uA at ff_cold in the same run), so neither
 showed the floor. The floor is open.
